@@ -1,0 +1,31 @@
+* output voltage at 0.1 and 10 mA
+.include ../blocks/ldo_all.sp
+
+.param vdd=1.8 vref=0.9
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref0 ref0 0 {vref}
+rref ref0 vref 10k
+ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en0 en 1k
+xdut vin vout vref en 0 ldo
+
+* load starts with EN, 1 us edge to full load
+iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m 13u 10m)
+
+.save v(vout) v(vref) v(xdut.xreg.xcore.fb)
+.tran 10n 22u
+.control
+run
+meas tran v_light avg v(vout) from=10u to=12u
+meas tran v_full avg v(vout) from=20u to=22u
+meas tran fb_light avg v(xdut.xreg.xcore.fb) from=10u to=12u
+meas tran ref_light avg v(vref) from=10u to=12u
+let vout_v = v_light
+print vout_v
+let vout_v = v_full
+print vout_v
+let offset_mv = 1000*(fb_light - ref_light)
+print offset_mv
+.endc
+.end

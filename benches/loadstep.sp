@@ -1,0 +1,26 @@
+* undershoot for a 0.1 to 10 mA step with 1 us edges
+.include ../blocks/ldo_all.sp
+
+.param vdd=1.8 vref=0.9
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref0 ref0 0 {vref}
+rref ref0 vref 10k
+ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en0 en 1k
+xdut vin vout vref en 0 ldo
+iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m 13u 10m 20u 10m 21u 0.1m)
+
+.save v(vout)
+.tran 5n 28u
+.control
+run
+meas tran v_before avg v(vout) from=11u to=12u
+meas tran v_low min v(vout) from=12u to=20u
+meas tran v_after avg v(vout) from=20u to=21u
+meas tran v_high max v(vout) from=20u to=28u
+let undershoot_mv = 1000*(v_before - v_low)
+let overshoot_mv = 1000*(v_high - v_after)
+print undershoot_mv overshoot_mv
+.endc
+.end

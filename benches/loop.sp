@@ -1,0 +1,50 @@
+* loop gain with a two-sided probe at GATE
+.include ../blocks/ldo_all.sp
+
+.param vdd=1.8 vref=0.9 iload=10m
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref0 ref0 0 {vref}
+rref ref0 vref 10k
+ven en0 0 {vdd}
+ren en0 en 1k
+
+* ldo_reg and ldo_psrcap wired out, with the gate net split at the probe
+xcore vin 0 vref vout gdrive nbias ldo_core
+xbias vin 0 en nbias gdrive vout ldo_bias
+vprobe gdrive gload dc 0 ac 1
+iprobe 0 gload dc 0 ac 0
+xpass vin gload vout ldo_pass
+xpsr gload vin ldo_psrcap
+xcout vout 0 ldo_cout
+cwgate gload 0 0.3p
+cwvout vout 0 0.5p
+cwnbias nbias 0 0.05p
+
+* resistive load
+rload vout 0 {1.5/iload}
+
+.control
+ac dec 40 1k 1g
+let v1 = v(gload)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1k 1g
+let i2 = i(vprobe)
+let tv = -(1 + ac1.v1)/ac1.v1
+let ti = -i2/(1 + i2)
+let loop_db = db((tv*ti - 1)/(tv + ti + 2))
+let loop_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf
+meas ac f180 when loop_deg=-180 fall=1
+meas ac gain_180 find loop_db at=f180
+meas ac dc_gain_db find loop_db at=1k
+meas ac lf_phase_deg find loop_deg at=1k
+meas ac loop_1meg_db find loop_db at=1meg
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf/1e6
+let gm_db = -gain_180
+print pm_deg ugf_mhz gm_db
+.endc
+.end

@@ -1,0 +1,30 @@
+* regulation in transient at 0.1, 1 and 10 mA
+.include ../blocks/ldo_all.sp
+
+.param vdd=1.8 vref=0.9
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref0 ref0 0 {vref}
+rref ref0 vref 10k
+ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en0 en 1k
+xdut vin vout vref en 0 ldo
+
+* load starts with EN, 1 us edges
+iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 14u 0.1m 15u 1m 24u 1m 25u 10m)
+
+.save v(vout) v(vin)
+.tran 10n 34u
+.control
+run
+meas tran v_light avg v(vout) from=12u to=14u
+meas tran v_mid avg v(vout) from=22u to=24u
+meas tran v_full avg v(vout) from=32u to=34u
+let vout_v = v_light
+print vout_v
+let vout_v = v_mid
+print vout_v
+let vout_v = v_full
+print vout_v
+.endc
+.end

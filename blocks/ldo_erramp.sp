@@ -1,0 +1,42 @@
+.subckt ldo_erramp VIN VSS INP INN OUT NBIAS BAL
+
+* INPUT PAIR
+* four 4/2 units a side, 32 um2 each side; weak inversion at 10 uA for gm
+xm1a1 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a2 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a3 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a4 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b1 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b2 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b3 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b4 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, four NBIAS units for 20 uA
+xm0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* LOADS AND RCM
+* lvt so the pair keeps its Vds at ss_cold; long L for matching
+xm2a D1A CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b D1B CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* RCM sets A1 = gm1 RCM
+xrcma D1A CM VSS sky130_fd_pr__res_high_po w=1.41 l=40
+xrcmb D1B CM VSS sky130_fd_pr__res_high_po w=1.41 l=40
+
+* SECOND STAGE
+* four load units a side, so 40 uA a side by ratio; strong inversion keeps gm2 low
+xm3a1 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3a2 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3a3 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3a4 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b1 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b2 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b3 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b4 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* self-biased cascode mirror; BAL is its input, where the compensator's matched sink lands
+xrsb BAL MG VSS sky130_fd_pr__res_high_po w=1.41 l=60
+xm5b MG BAL CB VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5a OUT BAL CA VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4b CB MG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4a CA MG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends ldo_erramp
