@@ -1,13 +1,13 @@
 .subckt ldo_comp VIN VSS VOUT INJ NBIAS BAL
 
 * DIFFERENTIATOR
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * common gate into the pass gate
-xmcg INJ VCG X VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmcg INJ VCG X VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * fixed part, six NBIAS units
-xmsf X NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmsf X NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * LOAD-TRACKING PART
 * 1/8000 of the pass
@@ -17,7 +17,7 @@ xmsr X RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * MATCHED SINK AT BAL
 * the second stage supplies both parts through GATE, so its diode side sinks the same
-xmbf BAL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbf BAL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmbr BAL RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOCAL PMOS BIAS

@@ -1,0 +1,24 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/ldo.toml
+
+.PHONY: all signoff test tools clean
+
+all: signoff
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# what CI runs: the whole sign-off, then the list of open items
+test: tools
+	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+tools:
+	@for tool in $(SIGNOFF) ngspice; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+
+clean:
+	rm -rf build
