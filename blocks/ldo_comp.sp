@@ -28,5 +28,5 @@ xmp2 PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmp3 VCG PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one sixth of the CG at the same density, over 50 kOhm, puts X near 0.25 V
 xmcgr VCG VCG Y VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xry Y VSS VSS sky130_fd_pr__res_high_po w=0.69 l=130
+xry Y VSS VSS sky130_fd_pr__res_high_po w=0.69 l=150
 .ends ldo_comp
