@@ -15,31 +15,35 @@ xm1b4 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xm0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load-tracking tail
-* 1/1000 of the pass adds about 20 uA at 10 mA, so A1 rises only at heavy load
-xm0r TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtd TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Adds 6 to 10 uA at 10 mA and nothing at 0.1 mA, for loop gain at 1 MHz where the
+* rejection is judged. L is 1 um, not the pass's 0.25 um: a short copy at 1 V of Vsd
+* turned supply ripple into tail current.
 xmtr TR OUT VIN VIN sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmtd TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm0r TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOADS AND RCM
-* lvt so the pair keeps its Vds at ss_cold; long L for matching
+* lvt so the pair keeps its Vds at ss_cold; 40 um2 for matching
 xm2a D1A CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b D1B CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* RCM sets A1 = gm1 RCM
+* about 6.5 kOhm each, so A1 = gm1 RCM is only 1.1 to 1.4; a higher A1 costs the
+* 0.1 mA phase margin, because the common gate cannot outrun the main path
 xrcma D1A CM VSS sky130_fd_pr__res_high_po w=1.41 l=27
 xrcmb D1B CM VSS sky130_fd_pr__res_high_po w=1.41 l=27
 
 * SECOND STAGE
-* five load units a side, so 50 uA a side by ratio; strong inversion keeps gm2 low
+* five load units a side, 50 uA a side at light load; strong inversion keeps gm2 low,
+* and W/L 2.5 leaves Vdsat under the 0.56 V that ff_hot allows at 0.1 mA
 xm3a1 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3a5 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a2 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a3 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a4 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3a5 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3b1 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3b5 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3b2 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3b3 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3b4 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b5 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * self-biased cascode mirror; BAL is its input, where the compensator's matched sink lands
 xrsb BAL MG VSS sky130_fd_pr__res_high_po w=1.41 l=60
