@@ -70,7 +70,7 @@ apt-get update && apt-get install -y make
 make tools
 ```
 
-Then `make` runs the whole sign-off (about 30 s at 8 cores), and `make test`, which CI runs through `.ci/run`, validates the configuration, runs the sign-off and prints `signoff/pending`. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+Then `make` runs the whole sign-off (under a minute at 8 cores), and `make test`, which CI runs through `.ci/run`, validates the configuration, runs the sign-off and prints `signoff/pending`. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
