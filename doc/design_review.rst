@@ -56,7 +56,7 @@ The plan was reviewed before any design work, against the specification, by read
      - Pass gate capacitance larger than planned.
      - minor
      - Pass fixed at 4 mm by 0.25 um.
-     - Cgg of the pass is 5.4 pF at 10 mA, tt (operating point of a scratch run of ``psr``); loadstep and wakeup rows met.
+     - Cgg of the pass is 5.4 pF at 10 mA, tt (``psr --corner tt`` at 1.8 V with the operating point's cgg printed); loadstep and wakeup rows met.
    * - R10
      - The bias current cannot be probed, and 1 uA passes whether or not VOUT came up.
      - minor
