@@ -13,13 +13,13 @@ xdut vin vout vref en 0 ldo
 * load starts with EN, 1 us edge to full load
 iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m 13u 10m)
 
-.save v(vout) v(vref) v(xdut.xreg.xcore.fb)
+.save v(vout) v(vref) v(xdut.xreg.xdrive.xcore.fb)
 .tran 10n 22u
 .control
 run
 meas tran v_light avg v(vout) from=10u to=12u
 meas tran v_full avg v(vout) from=20u to=22u
-meas tran fb_light avg v(xdut.xreg.xcore.fb) from=10u to=12u
+meas tran fb_light avg v(xdut.xreg.xdrive.xcore.fb) from=10u to=12u
 meas tran ref_light avg v(vref) from=10u to=12u
 let vout_v = v_light
 print vout_v

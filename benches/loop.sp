@@ -9,20 +9,16 @@ rref ref0 vref 10k
 ven en0 0 {vdd}
 ren en0 en 1k
 
-* ldo_reg and ldo_psrcap wired out, with the gate net split at the probe
-xcore vin 0 vref vout gdrive nbias ldo_core
-xbias vin 0 en nbias gdrive vout ldo_bias
+* ldo_reg's halves and ldo_psrcap, with the gate net split at the probe
+xdrive vin 0 vref en vout gdrive x ldo_drive
+xccap vout vin x ldo_ccap
 vprobe gdrive gload dc 0 ac 1
 iprobe 0 gload dc 0 ac 0
-xpass vin gload vout ldo_pass
+xout vin 0 gload vout ldo_output
 xpsr gload vin ldo_psrcap
-xcout vout 0 ldo_cout
-cwgate gload 0 0.3p
-cwvout vout 0 0.5p
-cwnbias nbias 0 0.05p
 
-* resistive load
-rload vout 0 {1.5/iload}
+* ideal current sink, which adds no damping at the output
+iload vout 0 {iload}
 
 .control
 ac dec 40 1k 1g

@@ -22,7 +22,7 @@ iloadb outb 0 {iload}
 .control
 op
 let pass_vsd_v = v(vina) - v(outa)
-let pass_vdsat_v = @m.xdut.xreg.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+let pass_vdsat_v = @m.xdut.xreg.xout.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 let pass_margin_v = pass_vsd_v - pass_vdsat_v
 print pass_vsd_v pass_vdsat_v pass_margin_v
 ac dec 20 10k 100meg

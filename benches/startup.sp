@@ -10,12 +10,12 @@ ren sup en 1k
 xdut vin vout vref en 0 ldo
 rload vout 0 1.5k
 
-.save v(vout) v(xdut.xreg.nbias)
+.save v(vout) v(xdut.xreg.xdrive.nbias)
 .tran 20n 120u
 .control
 run
 meas tran vout_v avg v(vout) from=110u to=120u
-meas tran nbias_v avg v(xdut.xreg.nbias) from=110u to=120u
+meas tran nbias_v avg v(xdut.xreg.xdrive.nbias) from=110u to=120u
 print vout_v nbias_v
 .endc
 .end

@@ -3,9 +3,12 @@
 .include ldo_comp.sp
 .include ldo_divider.sp
 .include ldo_core.sp
+.include ldo_ccap.sp
 .include ldo_pass.sp
 .include ldo_bias.sp
 .include ldo_psrcap.sp
 .include ldo_cout.sp
+.include ldo_drive.sp
+.include ldo_output.sp
 .include ldo_reg.sp
 .include ldo.sp

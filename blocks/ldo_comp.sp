@@ -1,8 +1,4 @@
-.subckt ldo_comp VIN VSS VOUT INJ NBIAS BAL
-
-* DIFFERENTIATOR
-* 6 pF; the 0.1 mA phase margin peaks here, and less Cc loses it quickly
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+.subckt ldo_comp VIN VSS X INJ NBIAS BAL
 
 * common gate into the pass gate; weak inversion at 40 uA for about 1 mS
 xmcg INJ VCG X VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
