@@ -1,4 +1,4 @@
-* supply rejection of ldo against ldo_reg
+* supply rejection of ldo against ldo_reg and against ldo without Cff
 .include ../blocks/ldo_all.sp
 
 .param vdd=1.8 vref=0.9 iload=10m
@@ -7,17 +7,30 @@ rref ref0 vref 10k
 ven en0 0 {vdd}
 ren en0 en 1k
 
-* with the gate capacitor
+* the macro
 vsupa supa 0 dc {vdd} ac 1
 rsupa supa vina 0.5
 xdut vina outa vref en 0 ldo
 iloada outa 0 {iload}
 
-* without it
+* without the gate capacitor
 vsupb supb 0 dc {vdd} ac 1
 rsupb supb vinb 0.5
 xreg vinb outb vref en 0 gateb ldo_reg
 iloadb outb 0 {iload}
+
+* without Cff's injection
+* Cff stays on X but returns to a copy of VIN filtered far below 10 kHz,
+* so X sees the same load and no ripple.
+vsupc supc 0 dc {vdd} ac 1
+rsupc supc vinc 0.5
+rquiet vinc quiet 1meg
+cquiet quiet 0 1u
+xdrivec vinc 0 vref en outc gatec xc ldo_drive
+xccapc outc quiet xc ldo_ccap
+xoutc vinc 0 gatec outc ldo_output
+xpsrc gatec vinc ldo_psrcap
+iloadc outc 0 {iload}
 
 .control
 op
@@ -28,12 +41,17 @@ print pass_vsd_v pass_vdsat_v pass_margin_v
 ac dec 20 10k 100meg
 let psr_a = db(v(vina)) - db(v(outa))
 let psr_b = db(v(vinb)) - db(v(outb))
+let psr_c = db(v(vinc)) - db(v(outc))
 meas ac psr_1meg_db find psr_a at=1e6
 meas ac psr_2meg_db find psr_a at=2e6
 meas ac psr_5meg_db find psr_a at=5e6
-meas ac reg_1meg_db find psr_b at=1e6
 meas ac reg_2meg_db find psr_b at=2e6
+meas ac nocff_1meg_db find psr_c at=1e6
 let psr_gain_2meg_db = psr_2meg_db - reg_2meg_db
-print psr_gain_2meg_db
+let cff_gain_1meg_db = psr_1meg_db - nocff_1meg_db
+print psr_gain_2meg_db cff_gain_1meg_db
+
+* curves for the records: macro, without the gate capacitor, without Cff
+wrdata psr_curves.txt psr_a psr_b psr_c
 .endc
 .end
