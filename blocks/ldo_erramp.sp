@@ -1,4 +1,4 @@
-.subckt ldo_erramp VIN VSS INP INN OUT NBIAS BAL
+.subckt ldo_erramp VIN VSS INP INN OUT NBIAS BAL TRK
 
 * INPUT PAIR
 * four 4/2 units a side, 32 um2 each side; weak inversion at 10 uA for gm
@@ -11,25 +11,30 @@ xm1b2 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xm1b3 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b4 D1B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, four NBIAS units for 20 uA
-xm0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fixed tail, one NBIAS unit for 5 uA
+xm0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* load-tracking tail
-* Adds 6 to 10 uA at 10 mA and nothing at 0.1 mA, for loop gain at 1 MHz where the
-* rejection is judged. L is 1 um, not the pass's 0.25 um: a short copy at 1 V of Vsd
-* turned supply ripple into tail current.
+* LOAD-TRACKING TAIL
+* the replica current 1:1, a sixteenth of the common-gate's tracking current
+xm0r TAIL TRK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* HEAVY-LOAD TAIL
+* A 64/1 copy of the pass has a higher threshold, so it adds almost nothing below
+* 1 mA and about 8 uA at 10 mA, mirrored 1:2. It lifts the loop gain at 1 MHz where the
+* rejection is judged, and leaves the margin at light and mid loads. L is 1 um, not the
+* pass's 0.25 um: a short copy at 1 V of Vsd turned supply ripple into tail current.
 xmtr TR OUT VIN VIN sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmtd TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm0r TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm0t TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOADS AND RCM
 * lvt so the pair keeps its Vds at ss_cold; 40 um2 for matching
 xm2a D1A CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b D1B CM VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 6.5 kOhm each, so A1 = gm1 RCM is only 1.1 to 1.4; a higher A1 costs the
+* about 11 kOhm each, so A1 = gm1 RCM stays near 1 at light load; a higher A1 costs the
 * 0.1 mA phase margin, because the common gate cannot outrun the main path
-xrcma D1A CM VSS sky130_fd_pr__res_high_po w=1.41 l=27
-xrcmb D1B CM VSS sky130_fd_pr__res_high_po w=1.41 l=27
+xrcma D1A CM VSS sky130_fd_pr__res_high_po w=1.41 l=47
+xrcmb D1B CM VSS sky130_fd_pr__res_high_po w=1.41 l=47
 
 * SECOND STAGE
 * five load units a side, 50 uA a side at light load; strong inversion keeps gm2 low,
@@ -46,7 +51,7 @@ xm3b4 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.5
 xm3b5 BAL D1B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * self-biased cascode mirror; BAL is its input, where the compensator's matched sink lands
-xrsb BAL MG VSS sky130_fd_pr__res_high_po w=1.41 l=60
+xrsb BAL MG VSS sky130_fd_pr__res_high_po w=1.41 l=25
 xm5b MG BAL CB VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm5a OUT BAL CA VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4b CB MG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
