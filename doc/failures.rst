@@ -1,25 +1,28 @@
 Design failures
 ===============
 
-Each note says what failed, why, and what we changed. Figures are from single bench runs at the corner named, on the schematic, while designing.
+Each note says what failed, why, and what we changed. Figures are from single bench runs (``signoff sim signoff/ldo.toml BENCH --corner C``) at the corner named, on the schematic, while designing. The notes of the first cut come first. Its sizes have since moved, and the blocks hold the present ones.
+
+First cut
+---------
 
 Phase margin of 15 degrees at 0.1 mA
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cut (A1 near 2, a 10 uA common gate fed by a 30 uA second stage, a 10 pF Cc) crossed at 9 MHz with 15 degrees at 0.1 mA, tt. Above gm_cg/Cc the compensator path is a flat gm_cg instead of a differentiator, so the loop falls at 40 dB a decade through crossover. The common gate must be several times faster than the main path (0.6 A1 gm2). We cut A1 to 1.1 to 1.4, put the second stage in strong inversion so gm2 stays low, and raised the common gate to 40 uA in weak inversion. Cc was then swept, and 6 pF is the peak of the 0.1 mA margin.
 
 A separate PMOS source for the common gate
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To keep the common-gate current out of the second stage, we fed it from its own PMOS source. The source gave 26.8 uA against about 34 uA in the sink, because the two mirrors ran at different Vds, and VOUT rose by 57 mV at 10 mA. Any mismatch between a PMOS source and an NMOS sink lands on GATE, which A1 no longer suppresses. We went back to the second stage supplying the current, with a matched sink at BAL.
 
 Second stage in triode at ff_hot, 0.1 mA
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a W/L 1 unit for the loads and second stage, the gate-side PMOS had a Vdsat of 0.52 to 0.74 V at ff_hot. At 0.1 mA the gate must rise to 1.39 V, which leaves it 0.56 V, so it sat at the edge of triode. VOUT read 1.531 V at 0.1 mA, and at 1.8 V the DC loop gain at 10 mA fell to 38 dB. The unit is now 10/4 (W/L 2.5). At ff_hot, 0.1 mA it has 85 mV over Vdsat. The output still reads +5.1 mV there, from that short headroom and from the X and BAL sinks, which differ by 0.9 uA at Vds of 0.47 and 0.75 V. This gives the load_shift miss. The beta multiplier gives 48% more current at ff_hot, which makes this worse.
 
 Load-tracking tail
-------------------
+~~~~~~~~~~~~~~~~~~
 
 A tail that grows with the load raises A1, and the loop gain at 1 MHz, at 10 mA only. Three forms failed:
 
@@ -30,22 +33,22 @@ A tail that grows with the load raises A1, and the loop gain at 1 MHz, at 10 mA 
 We kept a 64/1 PMOS with a 1:1 mirror, which adds 6 to 10 uA at 10 mA, and dropped the rest.
 
 Gate capacitor against rejection
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Rejection at 1 MHz falls as ldo_psrcap grows, from 28.7 dB with no capacitor to 27.0 dB at 10 pF (tt, 10 mA). The symmetrical second stage and the pass's own Cgs and gate-to-well capacitance already hold the gate on VIN to 0.1% in magnitude, so a capacitor to VIN has almost nothing to cancel. What it does do is lower the loop gain at 1 MHz. The stretch row for the gain at 2 MHz is missed. We keep 2 pF for the 0.1 mA margin.
 
 Bias lock-up at ss_cold
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The first start-up leg kicked current from PB into NBIAS, and at ss_cold the multiplier settled with both nodes near 0.6 V and 0.1 uA flowing. The pfet_01v8 mirror needs about 1.3 V of Vsg there. The kick now pulls PB to VSS, and the mirror was widened from 4/2 to 8/2.
 
 Long sinks at X
----------------
+~~~~~~~~~~~~~~~
 
 To match the X and BAL sinks better, we made them 64/8. At ss_cold, X sat near 0.2 V and the long sink fell into triode, so VOUT rose to 1.533 V at 0.1 mA. The sinks are back at 32/4, and X was raised with a larger bias resistor (70 kOhm).
 
 Budgets missed
---------------
+~~~~~~~~~~~~~~
 
 The budgets of the architecture plan are aims, and these first-cut figures miss them. The specification's limits are all met, and the plan's budgets are unchanged.
 
@@ -80,7 +83,56 @@ The budgets of the architecture plan are aims, and these first-cut figures miss 
      - about 12 uA
      - 15.6 uA
 
-Phase margin with a current-sink load
--------------------------------------
+Re-compensation for a current-sink load
+---------------------------------------
 
-The pm row is judged with resistor loads. With an ideal current sink, the output conductance at 10 mA is only the pass's gds. The crossover then moves to about 70 MHz, and the margin falls to 34.6 to 37.4 degrees at 10 mA. It is 45 to 49 degrees at 0.1 mA. This stands open in the pending list.
+Fixed common-gate corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an ideal current-sink load and Cff in place, the first cut had 9 to 13 degrees at 1 mA. The crossover follows the pass gm over the gate capacitance, which grows about nine times from 0.1 to 3 mA, while the Cc zero and the common-gate corner stay where they are. No single Cc or common-gate current covers that span. The common-gate current now tracks the load through a 1/500 replica of the pass.
+
+Smaller Cc alone
+~~~~~~~~~~~~~~~~
+
+Cutting Cc lifted the 10 mA margin but cost the 0.1 mA margin, because the light-load crossover then ran into the common-gate corner. Light loads need a low main-path Gm, and heavy loads a high one. The tail now has a fixed 5 uA and two load-dependent parts.
+
+Tracking tail at mid loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second stage supplying the tracking common-gate current, and the tail tracking the load with it, the main-path Gm rose at mid loads as fast as the common-gate corner. At ss_cold the margin at 1 and 3 mA fell to 7 to 35 degrees. The replica part of the tail is now 1/16 of the common-gate tracking current, and the larger part comes from a 64/1 copy of the pass with a higher threshold, which adds almost nothing below 1 mA.
+
+PMOS sources under the sinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Matched PMOS sources return the tracking current into GATE and BAL, so the second stage supplies only the fixed part. At 7/8 of the sink current the sources left a net negative conductance at GATE, and the gate latched at 0.25 V. They now give 9/8 of the sinks.
+
+PMOS sources without cascodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+GATE and BAL sit up to 0.7 V apart, so unmatched Vsd on the two PMOS sources gave a current difference that the loop read as offset, and VOUT fell to 1.42 V at 10 mA. Each source now has a PMOS cascode biased from its own diode.
+
+Too much heavy-load tail
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the heavy-load tail mirrored 1:4, the second-stage mirror carried about 90 uA at 10 mA. BAL rose to 1.5 V and the output read 1.28 to 1.45 V at 10 mA. The mirror resistor went from 60 to 25 um and the tail mirror to 1:2.
+
+RCM too short
+~~~~~~~~~~~~~
+
+With RCM at 27 um the light-load output spread over 30 mismatch samples was -3 to +16 mV at FB, because the low A1 left the second-stage mismatch unsuppressed. RCM is now 47 um (about 11 kOhm).
+
+Gate capacitor against undershoot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An 8 pF ldo_psrcap gave the best rejection at 5 MHz, but the undershoot of the 0.1 to 10 mA step was 420 mV at tt. At light load the amplifier swings the second stage by only about 13 uA a side, so the gate slews slowly and the rest of the charge comes through Cc. With 0 pF it was 176 mV, and with 2 pF 234 mV, but 2 pF left 43.9 degrees at ss_cold, 0.3 mA. We took 3 pF and cut Cff from 2.0 to 1.7 pF. That gives 255 mV at tt, 222 mV at ss_cold and 257 mV at ff_hot, and at least 48.6 degrees at every load and corner.
+
+Load shift
+~~~~~~~~~~
+
+The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, against the project's 8 mV. Most of it is a light-load offset. At 0.1 mA the gate sits 0.3 to 0.6 V above BAL, so the two second-stage halves run at different Vsd, and A1 near 1 does not suppress the current difference. Three changes were tried:
+
+- RCM from 27 to 47 um raised A1 and narrowed the spread, but the systematic part stays.
+- The mirror resistor from 60 to 25 um lowered BAL at 10 mA, which helped the heavy-load end only.
+- PMOS cascodes on the second stage would equalise the Vsd, but at ff_hot, 0.1 mA the gate-side half has only about 0.56 V to VIN, which two devices in saturation do not fit.
+
+The row stays in the pending list with its figures.
