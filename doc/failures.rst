@@ -126,7 +126,7 @@ Gate capacitor against undershoot
 
 An 8 pF ldo_psrcap gave the best rejection at 5 MHz, but the undershoot of the 0.1 to 10 mA step was 420 mV at tt. At light load the amplifier swings the second stage by only about 13 uA a side, so the gate slews slowly and the rest of the charge comes through Cc. With 0 pF it was 176 mV, and with 2 pF 234 mV, but 2 pF left 43.9 degrees at ss_cold, 0.3 mA. We cut Cff from 2.0 to 1.7 pF, which gave that load 45.8 degrees, and took a 3 pF gate capacitor, with 255 mV at tt. The corner crossings then showed 302 mV at ff, 85 C, 1.95 V with the passives high. The capacitor is now 2.5 pF, which gives 238 mV at tt, 207 mV at ss_cold and 281 mV at that crossing, and at least 47.3 degrees at every load and corner. The crossing is kept as a corner of the sign-off.
 
-A comparator that pulls the gate down once FB is 45 mV low was also tried. It turned on about 40 ns into the step, after the output had already fallen, and changed the undershoot by 3 mV, so it was dropped. Within those 40 ns only Cc into the common gate moves the gate, and a larger Cc costs margin at every load (38 to 47 degrees at 45 um).
+A comparator that pulls the gate down once FB is 45 mV low was also tried. It turned on about 40 ns into the step, after the output had already fallen, and changed the undershoot by 3 mV, so it was dropped. Within those 40 ns only Cc into the common gate moves the gate, and a larger Cc costs margin at every load (down to 38 degrees at ss_cold, 0.3 mA with a 45 um Cc).
 
 Load shift
 ~~~~~~~~~~
