@@ -1,0 +1,88 @@
+* ring-down after a 0.8 to 1.2 mA load step and back
+.include ../blocks/ldo_all.sp
+
+.param vdd=1.8 vref=0.9 edge=20n
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref0 ref0 0 {vref}
+rref ref0 vref 10k
+ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en0 en 1k
+xdut vin vout vref en 0 ldo
+
+* load starts with EN, steps up at 10 us and back down at 12 us
+iload vout 0 pwl(0 0 1.01u 0 1.02u 0.8m 10u 0.8m {10u + edge} 1.2m 12u 1.2m {12u + edge} 0.8m)
+
+* only the window around the steps is kept, on a 1 ns step for rings of tens of MHz
+.save v(vout)
+.tran 2n 14u 9.8u 1n
+.control
+run
+
+* STEP UP
+meas tran v_up_final avg v(vout) from=11.8u to=12u
+meas tran v_dip min v(vout) from=10u to=11u
+meas tran t_dip min_at v(vout) from=10u to=11u
+let dev_up_mv = 1000*(v_up_final - v_dip)
+
+* ring period from two rising crossings of the final value, and the next dip between them;
+* an overdamped output never crosses, so these stay at zero
+let t_up_rise1 = 0
+let t_up_rise2 = 0
+let ring_mhz = 0
+let ratio_up = 0
+meas tran t_up_rise1 when v(vout)=$&v_up_final rise=1 td=$&t_dip
+meas tran t_up_rise2 when v(vout)=$&v_up_final rise=2 td=$&t_dip
+if t_up_rise2 > t_up_rise1
+  meas tran v_dip2 min v(vout) from=$&t_up_rise1 to=$&t_up_rise2
+  let ring_mhz = 1e-6/(t_up_rise2 - t_up_rise1)
+  let ratio_up = (v_up_final - v_dip2)/(v_up_final - v_dip)
+end
+
+* settling band of 1 mV; a band never left leaves the crossing times at the step
+let band = 1e-3
+let band_up_low = v_up_final - band
+let band_up_high = v_up_final + band
+let t_up_low = 10u
+let t_up_high = 10u
+meas tran t_up_low when v(vout)=$&band_up_low cross=last from=10u to=12u
+meas tran t_up_high when v(vout)=$&band_up_high cross=last from=10u to=12u
+let settle_up_ns = 1e9*(t_up_low - 10u)
+if t_up_high > t_up_low
+  let settle_up_ns = 1e9*(t_up_high - 10u)
+end
+
+* STEP DOWN
+meas tran v_down_final avg v(vout) from=13.8u to=14u
+meas tran v_peak max v(vout) from=12u to=13u
+meas tran t_peak max_at v(vout) from=12u to=13u
+let dev_down_mv = 1000*(v_peak - v_down_final)
+
+let t_down_fall1 = 0
+let t_down_fall2 = 0
+let ratio_down = 0
+meas tran t_down_fall1 when v(vout)=$&v_down_final fall=1 td=$&t_peak
+meas tran t_down_fall2 when v(vout)=$&v_down_final fall=2 td=$&t_peak
+if t_down_fall2 > t_down_fall1
+  meas tran v_peak2 max v(vout) from=$&t_down_fall1 to=$&t_down_fall2
+  let ratio_down = (v_peak2 - v_down_final)/(v_peak - v_down_final)
+end
+
+let band_down_low = v_down_final - band
+let band_down_high = v_down_final + band
+let t_down_low = 12u
+let t_down_high = 12u
+meas tran t_down_low when v(vout)=$&band_down_low cross=last from=12u to=14u
+meas tran t_down_high when v(vout)=$&band_down_high cross=last from=12u to=14u
+let settle_down_ns = 1e9*(t_down_low - 12u)
+if t_down_high > t_down_low
+  let settle_down_ns = 1e9*(t_down_high - 12u)
+end
+
+print dev_up_mv ratio_up ring_mhz settle_up_ns dev_down_mv ratio_down settle_down_ns
+
+* waveform for the records, on an even 2 ns grid
+linearize v(vout)
+wrdata ringdown_vout.txt v(vout)
+.endc
+.end

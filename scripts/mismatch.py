@@ -1,0 +1,92 @@
+import argparse
+import sys
+from pathlib import Path
+
+import simrecords as sr
+
+SAMPLES = 30
+CORNER = "tt"
+
+
+def spread(figures, bench, name, samples_found):
+    """Nominal, least and greatest sample, and sigma of one figure at each condition of a bench."""
+    rows = []
+    for (found_bench, where, mismatch), values in sorted(figures.items()):
+        if found_bench != bench or mismatch:
+            continue
+        sampled = figures.get((bench, where, True))
+        if sampled is None or name not in sampled or sampled[name][0] is None:
+            raise sr.RecordError(f"{bench} at {where} printed no mismatch spread of {name}")
+        if samples_found.get(where) != SAMPLES:
+            raise sr.RecordError(f"{bench} at {where} ran {samples_found.get(where, 0)} samples, not {SAMPLES}")
+        low, high, sigma = sampled[name]
+        rows.append((where, values[name][0], low, high, sigma))
+    if not rows:
+        raise sr.RecordError(f"{bench} printed no {name}")
+    return rows
+
+
+def count_samples(folder):
+    """Sample folders of one bench by condition, as signoff names them (tt_iload_0.01_sample_7)."""
+    counts = {}
+    for path in Path(folder).glob(f"{CORNER}*_sample_*"):
+        setting = path.name.rsplit("_sample_", 1)[0][len(CORNER) + 1:]
+        where = CORNER + (" " + setting.replace("_", "=", 1) if setting else "")
+        counts[where] = counts.get(where, 0) + 1
+    return counts
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/mismatch")
+    parser.add_argument("--record", default="doc/records/mismatch.rst")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+
+    config = sr.load_config(sr.CONFIG)
+    rows = {row["name"]: row for row in config["spec"]}
+    supplies = rows["psr_1m"]["at"]["vdd"]
+    loads = rows["stability"]["at"]["iload"]
+
+    runs = [("psr", "psr_1meg_db", f"vdd={','.join(f'{value:g}' for value in supplies)}", rows["psr_1m"]),
+            ("loop", "pm_deg", f"iload={','.join(f'{value:g}' for value in loads)}", rows["pm"])]
+    tables = []
+    commands = []
+    for bench, name, at, row in runs:
+        out = Path(args.out) / bench
+        figures, _ = sr.simulate(sr.CONFIG, [bench], out, CORNER, at=at, samples=SAMPLES, jobs=args.jobs,
+                                 log=sr.ROOT / out / "sim.log")
+        commands.append(f"signoff sim {sr.CONFIG} {bench} --corner {CORNER} --at {at} --samples {SAMPLES}")
+        found = spread(figures, bench, name, count_samples(sr.ROOT / out / "spec" / bench))
+        tables.append((bench, name, row, found))
+        for where, nominal, low, high, sigma in found:
+            print(f"{bench} {where}: {name} nominal {nominal:g}, samples {low:g} to {high:g}", flush=True)
+
+    text = "Mismatch at the typical corner\n==============================\n\n"
+    text += sr.generated_note("make mismatch", "scripts/mismatch.py")
+    text += (f"The psr and loop benches run at tt on the schematic with {SAMPLES} mismatch samples, which "
+             f"signoff draws with the fixed seeds 1 to {SAMPLES}. The commands are:\n\n")
+    text += "".join(f"- ``{command}``\n" for command in commands) + "\n"
+    text += ("The nominal value is the run without mismatch. The limits are those of the specification's rows, "
+             "which judge the nominal runs only.\n\n")
+    for bench, name, row, found in tables:
+        title = f"{name} ({bench} bench)"
+        text += f"{title}\n{'-' * len(title)}\n\n"
+        limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                               f"at most {row['max']:g}" if "max" in row else "") if part)
+        text += f"The {row['name']} row asks for {limit} {row['unit']}.\n\n"
+        text += sr.rst_table(["Condition", f"Nominal ({row['unit']})", f"Least ({row['unit']})",
+                              f"Greatest ({row['unit']})", f"Sigma ({row['unit']})"],
+                             [[where.split(" ", 1)[-1], f"{nominal:.2f}", f"{low:.2f}", f"{high:.2f}",
+                               sr.number(sigma, 2)]
+                              for where, nominal, low, high, sigma in found]) + "\n"
+    Path(sr.ROOT / args.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(sr.ROOT / args.record).write_text(text.rstrip() + "\n")
+    print(f"wrote {args.record}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sr.RecordError as error:
+        sys.exit(f"mismatch: {error}")

@@ -1,0 +1,167 @@
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/ldo.toml"
+SIGNOFF = shutil.which("signoff") or "signoff"
+
+# "psr tt vdd=1.8: a=1, b=2" or "loop tt iload=0.0001 mismatch: pm_deg=34.9..38.7(sigma 2.07)"
+FIGURE_LINE = re.compile(r"^(?P<bench>[\w-]+) (?P<where>[^:]+?)(?P<mismatch> mismatch)?: (?P<figures>\S+=.*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_VALUE = re.compile(
+    rf"^(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?(?:\(sigma (?P<sigma>{NUMBER})\))?$")
+
+
+class RecordError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def load_config(path):
+    """Read a configuration with its includes, as lists of tables merged in include order."""
+    path = ROOT / path
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    merged = {}
+    include = data.pop("include", None)
+    if include:
+        for name in include if isinstance(include, list) else [include]:
+            merge(merged, load_config(name))
+    merge(merged, data)
+    return merged
+
+
+def merge(into, data):
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        elif isinstance(value, dict) and isinstance(into.get(key), dict):
+            merge(into[key], value)
+        else:
+            into[key] = value
+
+
+def schematic_of(config, cell):
+    """The schematic file of a leaf cell and whether a [[cell]] entry already sets it."""
+    for entry in config.get("cell", []):
+        if entry.get("name") == cell and "schematic" in entry:
+            files = entry["schematic"]
+            if isinstance(files, list):
+                raise RecordError(f"{cell} has several schematic files; the record scripts expect one")
+            return files, True
+    pattern = config.get("library", {}).get("schematic")
+    if cell not in config.get("library", {}).get("cells", []) or not pattern:
+        raise RecordError(f"{cell} is not a library cell of {CONFIG}")
+    return pattern.replace("{cell}", cell), False
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise RecordError(f"no TOML form for {value!r}")
+
+
+def toml_table(name, entries):
+    lines = [f"[[{name}]]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None):
+    """Run signoff sim from the project's root and return its printed figures and text."""
+    command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if log:
+        Path(log).parent.mkdir(parents=True, exist_ok=True)
+        Path(log).write_text(" ".join(command) + "\n" + text)
+    # exit 1 only says that a row missed, which the records want to see
+    if result.returncode not in (0, 1) or "SIGNOFF ERROR" in text or "gave no value" in text:
+        raise RecordError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-3000:]}")
+    return parse_figures(text), text
+
+
+def parse_figures(text):
+    """Map (bench, where, mismatch) to {name: (low, high, sigma)} from signoff sim's printed lines."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or line.startswith("row "):
+            continue
+        values = {}
+        for item in match["figures"].split(", "):
+            name, _, value = item.partition("=")
+            if value.strip() == "none":
+                values[name.strip()] = (None, None, None)  # a may_fail measure that found nothing
+                continue
+            parsed = FIGURE_VALUE.match(value.strip())
+            if not parsed:
+                raise RecordError(f"unreadable figure {item!r} in: {line}")
+            low = float(parsed["low"])
+            high = float(parsed["high"]) if parsed["high"] else low
+            sigma = float(parsed["sigma"]) if parsed["sigma"] else None
+            values[name.strip()] = (low, high, sigma)
+        figures[(match["bench"], match["where"], bool(match["mismatch"]))] = values
+    return figures
+
+
+def figure(figures, bench, where, name, mismatch=False):
+    try:
+        return figures[(bench, where, mismatch)][name]
+    except KeyError:
+        raise RecordError(f"{bench} at {where} printed no {name}") from None
+
+
+# RECORDS
+
+def commit_text():
+    """Short commit id, marked where tracked files other than the records differ from it."""
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RecordError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = git("rev-parse", "--short=12", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    changed = [name for name in changed if not name.startswith("doc/")]
+    return commit + (" with local changes to " + ", ".join(changed) if changed else "")
+
+
+def rst_table(header, rows):
+    """A grid-free simple table in reStructuredText."""
+    cells = [[str(item) for item in header]] + [[str(item) for item in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
+    for row in cells[1:]:
+        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+def generated_note(command, script):
+    return (f"This file is generated by ``{command}`` ({script}) on commit {commit_text()}. "
+            "It is not edited by hand.\n\n")
+
+
+def number(value, digits=1):
+    return "n/a" if value is None else f"{value:.{digits}f}"
