@@ -25,17 +25,21 @@ meas tran v_dip min v(vout) from=10u to=11u
 meas tran t_dip min_at v(vout) from=10u to=11u
 let dev_up_mv = 1000*(v_up_final - v_dip)
 
-* ring period from two rising crossings of the final value, and the next dip between them;
-* an overdamped output never crosses, so these stay at zero
-let t_up_rise1 = 0
-let t_up_rise2 = 0
-let ring_mhz = 0
+* The ring is timed between the turning points that follow once the output is back within a
+* tenth of its dip. Crossings of the final value can't time it, because a slow tail can keep the
+* ring on one side of that value. A monotonic recovery leaves these at zero.
+let slope = deriv(v(vout))
+let ring_up_mhz = 0
 let ratio_up = 0
-meas tran t_up_rise1 when v(vout)=$&v_up_final rise=1 td=$&t_dip
-meas tran t_up_rise2 when v(vout)=$&v_up_final rise=2 td=$&t_dip
-if t_up_rise2 > t_up_rise1
-  meas tran v_dip2 min v(vout) from=$&t_up_rise1 to=$&t_up_rise2
-  let ring_mhz = 1e-6/(t_up_rise2 - t_up_rise1)
+let t_up_top = 0
+let t_dip2 = 0
+let v_up_back = v_up_final - 0.1*(v_up_final - v_dip)
+meas tran t_up_back when v(vout)=$&v_up_back rise=1 from=$&t_dip to=12u
+meas tran t_up_top when slope=0 fall=1 from=$&t_up_back to=12u
+meas tran t_dip2 when slope=0 rise=1 from=$&t_up_top to=12u
+if t_dip2 > t_up_top
+  meas tran v_dip2 find v(vout) at=$&t_dip2
+  let ring_up_mhz = 0.5e-6/(t_dip2 - t_up_top)
   let ratio_up = (v_up_final - v_dip2)/(v_up_final - v_dip)
 end
 
@@ -58,13 +62,18 @@ meas tran v_peak max v(vout) from=12u to=13u
 meas tran t_peak max_at v(vout) from=12u to=13u
 let dev_down_mv = 1000*(v_peak - v_down_final)
 
-let t_down_fall1 = 0
-let t_down_fall2 = 0
+* ring as for the step up
+let ring_down_mhz = 0
 let ratio_down = 0
-meas tran t_down_fall1 when v(vout)=$&v_down_final fall=1 td=$&t_peak
-meas tran t_down_fall2 when v(vout)=$&v_down_final fall=2 td=$&t_peak
-if t_down_fall2 > t_down_fall1
-  meas tran v_peak2 max v(vout) from=$&t_down_fall1 to=$&t_down_fall2
+let t_down_bottom = 0
+let t_peak2 = 0
+let v_down_back = v_down_final + 0.1*(v_peak - v_down_final)
+meas tran t_down_back when v(vout)=$&v_down_back fall=1 from=$&t_peak to=14u
+meas tran t_down_bottom when slope=0 rise=1 from=$&t_down_back to=14u
+meas tran t_peak2 when slope=0 fall=1 from=$&t_down_bottom to=14u
+if t_peak2 > t_down_bottom
+  meas tran v_peak2 find v(vout) at=$&t_peak2
+  let ring_down_mhz = 0.5e-6/(t_peak2 - t_down_bottom)
   let ratio_down = (v_peak2 - v_down_final)/(v_peak - v_down_final)
 end
 
@@ -79,7 +88,7 @@ if t_down_high > t_down_low
   let settle_down_ns = 1e9*(t_down_high - 12u)
 end
 
-print dev_up_mv ratio_up ring_mhz settle_up_ns dev_down_mv ratio_down settle_down_ns
+print dev_up_mv ring_up_mhz ratio_up settle_up_ns dev_down_mv ring_down_mhz ratio_down settle_down_ns
 
 * waveform for the records, on an even 2 ns grid
 linearize v(vout)

@@ -5,6 +5,15 @@ from pathlib import Path
 import simrecords as sr
 
 BENCHES = ["dc", "psr", "loop", "tran", "loadstep", "wakeup", "startup", "pd"]
+BLOCK_BENCHES = [
+    ("ldo_core (ldo_erramp, ldo_comp, ldo_divider)", "dc, loop"),
+    ("ldo_ccap", "loop"),
+    ("ldo_pass", "psr, dc"),
+    ("ldo_psrcap", "psr"),
+    ("ldo_bias", "startup, pd, wakeup"),
+    ("ldo_cout", "loadstep"),
+    ("ldo (the whole macro)", "tran"),
+]
 
 # CORNER CROSSINGS
 # Supply and temperature stay inside the specification's ranges (1.75 to 1.95 V, -40 to 85 C).
@@ -61,32 +70,44 @@ def missed(row):
     return row["Status"].startswith("missed")
 
 
-def write_record(path, command, config, results):
+def write_record(path, command, config, config_path, results, kinds):
     names = {row["about"]: row["name"] for row in config["spec"]}
+    stretch = {row["name"] for row in config["spec"] if row.get("stretch")}
     own_corners = [row["name"] for row in config["spec"] if "corners" in row and "samples" not in row]
+    own_supplies = [row["name"] for row in config["spec"] if "vdd" in row.get("at", {})
+                    and row["figure"].split(".")[0] in BENCHES and "samples" not in row]
     text = "Corner crossings\n================\n\n"
     text += sr.generated_note(command, "scripts/crossings.py")
     text += (
         "The sign-off corners pair the slow process with cold, the lowest supply and high passives, and the "
         "fast process with hot, the highest supply and low passives. These runs cross them inside the "
         "specification's supply and temperature ranges. Each crossing "
-        f"runs the benches {', '.join(BENCHES)} once, on the schematic, through ``signoff sim`` on a generated "
-        "configuration that includes the project's and adds the crossings as corners. The status of each row "
-        "is signoff's own, from the table that the run leaves.\n\n"
+        f"runs the benches {', '.join(BENCHES)} once, {sr.netlist_text(kinds)}, through ``signoff sim`` on a "
+        f"generated configuration ({config_path}) that includes the project's and adds the "
+        "crossings as corners. The status of each row is signoff's own, from the table that the run leaves.\n\n")
+
+    text += sr.rst_table(["Crossing", "Process", "Supply (V)", "Temp (C)", "Passives", "Case"],
+                         [[crossing["name"], crossing["process"], f"{crossing['vdd']:g}", f"{crossing['temp']:g}",
+                           crossing.get("res", "typical"), crossing["about"]] for crossing in CROSSINGS]) + "\n"
+    text += "The shortest bench of each block is among those run:\n\n"
+    text += sr.rst_table(["Block", "Benches"], BLOCK_BENCHES) + "\n"
+    text += (
         "Notes on the runs:\n\n"
         "- The dc bench runs without mismatch (``--samples 0``), which leaves out the vout row. The generated "
         "row vout_nominal holds the same limits without mismatch.\n"
         f"- ``--corner`` replaces each row's corners, so the rows that name their own "
         f"({', '.join(own_corners)}) are judged at every crossing too.\n"
-        "- The psr rows run at their own supplies (1.8 and 1.95 V), whatever the crossing's supply.\n\n")
-
-    text += sr.rst_table(["Crossing", "Process", "Supply (V)", "Temp (C)", "Passives", "Case"],
-                         [[crossing["name"], crossing["process"], f"{crossing['vdd']:g}", f"{crossing['temp']:g}",
-                           crossing.get("res", "typical"), crossing["about"]] for crossing in CROSSINGS]) + "\n"
+        f"- The rows that set their own supplies ({', '.join(own_supplies)}) run at those "
+        "supplies, whatever the crossing's supply.\n\n")
 
     text += "Rows missed\n-----------\n\n"
     misses = [(crossing, row) for crossing, rows in results for row in rows if missed(row)]
+    binding = [(crossing, row) for crossing, row in misses if names.get(row["Row"]) not in stretch]
     if misses:
+        text += (f"{len(binding)} misses of rows that gate the sign-off, at "
+                 f"{len({crossing for crossing, _ in binding})} of {len(results)} crossings, and "
+                 f"{len(misses) - len(binding)} misses of stretch rows, which gate nothing. Every miss is listed "
+                 "with its worst value.\n\n")
         text += sr.rst_table(["Crossing", "Row", "Worst", "Limit", "Where", "Status"],
                              [[crossing, names.get(row["Row"], row["Row"]), f"{row['Worst']} {row['Unit']}",
                                f"{row['Limit']} {row['Unit']}", row["Where"], row["Status"]]
@@ -123,15 +144,17 @@ def main():
     config = sr.load_config(config_path.relative_to(sr.ROOT))
 
     results = []
+    kinds = set()
     for crossing in CROSSINGS:
         folder = Path(args.out) / crossing["name"]
         sr.simulate(config_path.relative_to(sr.ROOT), BENCHES, folder, crossing["name"], samples=0,
                     jobs=args.jobs, log=sr.ROOT / folder / "sim.log")
+        kinds |= sr.netlists(folder)
         table = read_table(sr.ROOT / folder / "spec" / "table.md")
         results.append((crossing["name"], table))
         print(f"{crossing['name']}: {sum(missed(row) for row in table)} of {len(table)} rows missed", flush=True)
 
-    write_record(sr.ROOT / args.record, "make crossings", config, results)
+    write_record(sr.ROOT / args.record, "make crossings", config, config_path.relative_to(sr.ROOT), results, kinds)
     print(f"wrote {args.record}")
 
 

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -26,11 +27,27 @@ def spread(figures, bench, name, samples_found):
     return rows
 
 
+def condition(where):
+    setting = where.split(" ", 1)[-1]
+    name, _, value = setting.partition("=")
+    if name == "vdd":
+        return f"{float(value):g} V"
+    if name == "iload":
+        return f"{float(value) * 1e3:g} mA"
+    return setting
+
+
 def count_samples(folder):
-    """Sample folders of one bench by condition, as signoff names them (tt_iload_0.01_sample_7)."""
+    """Sample folders of one bench by condition, as signoff names them (tt_iload_0.01_sample_7).
+
+    Each sample's deck must carry the seed of its number, so that the record can name the seeds."""
     counts = {}
     for path in Path(folder).glob(f"{CORNER}*_sample_*"):
-        setting = path.name.rsplit("_sample_", 1)[0][len(CORNER) + 1:]
+        head, _, number = path.name.rpartition("_sample_")
+        seeds = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", (path / "run.sp").read_text(), re.MULTILINE)
+        if seeds != [number]:
+            raise sr.RecordError(f"{path.name} runs with seeds {seeds}, not {number}")
+        setting = head[len(CORNER) + 1:]
         where = CORNER + (" " + setting.replace("_", "=", 1) if setting else "")
         counts[where] = counts.get(where, 0) + 1
     return counts
@@ -49,13 +66,15 @@ def main():
     loads = rows["stability"]["at"]["iload"]
 
     runs = [("psr", "psr_1meg_db", f"vdd={','.join(f'{value:g}' for value in supplies)}", rows["psr_1m"]),
-            ("loop", "pm_deg", f"iload={','.join(f'{value:g}' for value in loads)}", rows["pm"])]
+            ("loop", "pm_deg", f"iload={','.join(f'{value:g}' for value in loads)}", rows["stability"])]
     tables = []
     commands = []
+    kinds = set()
     for bench, name, at, row in runs:
         out = Path(args.out) / bench
         figures, _ = sr.simulate(sr.CONFIG, [bench], out, CORNER, at=at, samples=SAMPLES, jobs=args.jobs,
                                  log=sr.ROOT / out / "sim.log")
+        kinds |= sr.netlists(out)
         commands.append(f"signoff sim {sr.CONFIG} {bench} --corner {CORNER} --at {at} --samples {SAMPLES}")
         found = spread(figures, bench, name, count_samples(sr.ROOT / out / "spec" / bench))
         tables.append((bench, name, row, found))
@@ -64,8 +83,8 @@ def main():
 
     text = "Mismatch at the typical corner\n==============================\n\n"
     text += sr.generated_note("make mismatch", "scripts/mismatch.py")
-    text += (f"The psr and loop benches run at tt on the schematic with {SAMPLES} mismatch samples, which "
-             f"signoff draws with the fixed seeds 1 to {SAMPLES}. The commands are:\n\n")
+    text += (f"The psr and loop benches run at tt {sr.netlist_text(kinds)} with {SAMPLES} mismatch samples, "
+             f"which signoff draws with the fixed seeds 1 to {SAMPLES}. The commands are:\n\n")
     text += "".join(f"- ``{command}``\n" for command in commands) + "\n"
     text += ("The nominal value is the run without mismatch. The limits are those of the specification's rows, "
              "which judge the nominal runs only.\n\n")
@@ -77,9 +96,15 @@ def main():
         text += f"The {row['name']} row asks for {limit} {row['unit']}.\n\n"
         text += sr.rst_table(["Condition", f"Nominal ({row['unit']})", f"Least ({row['unit']})",
                               f"Greatest ({row['unit']})", f"Sigma ({row['unit']})"],
-                             [[where.split(" ", 1)[-1], f"{nominal:.2f}", f"{low:.2f}", f"{high:.2f}",
-                               sr.number(sigma, 2)]
+                             [[condition(where), f"{nominal:.2f}", f"{low:.2f}", f"{high:.2f}", sr.number(sigma, 2)]
                               for where, nominal, low, high, sigma in found]) + "\n"
+        outside = [f"{condition(where)} ({low:.2f} to {high:.2f} {row['unit']})"
+                   for where, _, low, high, _ in found
+                   if ("min" in row and low < row["min"]) or ("max" in row and high > row["max"])]
+        if outside:
+            text += f"Some samples miss the {row['name']} limit at {', '.join(outside)}.\n\n"
+        else:
+            text += f"Every sample holds the {row['name']} limit.\n\n"
     Path(sr.ROOT / args.record).parent.mkdir(parents=True, exist_ok=True)
     Path(sr.ROOT / args.record).write_text(text.rstrip() + "\n")
     print(f"wrote {args.record}")

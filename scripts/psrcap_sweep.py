@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import sys
@@ -8,37 +9,78 @@ from pathlib import Path
 import simrecords as sr
 
 PSRCAP_PF = [0, 1, 2, 4, 6, 8, 10, 15, 20]
-CFF_FACTORS = [0, 0.5, 0.75, 1.0, 1.25, 1.5]
+CFF_FACTORS = [0, 0.5, 0.75, 1.25, 1.5]
 BAND_HZ = (1e6, 5e6)
+SPOT_MHZ = (1, 2, 5)
+CURVE_TABLE_HZ = (1e5, 3e5, 1e6, 2e6, 5e6, 1e7, 3e7)
 SUPPLY_V = 1.8
 CORNER = "tt"
-
-# typical cap_mim_m3_1 coefficients of the kit, per um2 and per um of edge
-MIM_AREA_PF = 2.0e-3
-MIM_EDGE_PF = 0.19e-3
 
 INSTANCE = re.compile(r"^(?P<name>x\S+)\s+(?P<nodes>\S+\s+\S+)\s+(?P<model>\S+)(?P<params>.*)$", re.IGNORECASE)
 
 
-# CAPACITOR SIZES
+# MIM MODEL
 
-def mim_pf(size):
-    if size is None:
-        return 0.0
-    width, length = size
-    return MIM_AREA_PF * width * length + 2 * MIM_EDGE_PF * (width + length)
+def param_expression(text, name, values):
+    """Nominal value of a .param whose braces hold numbers and known parameters.
+
+    The kit adds its Monte Carlo term after the braces. It is dropped here, which is
+    right only because every deck that signoff writes sets MC_PR_SWITCH to 0."""
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise sr.RecordError(f"no .param {name} found")
+    expression = match[1]
+    for key, value in values.items():
+        expression = re.sub(rf"\b{key}\b", repr(value), expression)
+    if not re.fullmatch(r"[-+*/(). \deE]+", expression):
+        raise sr.RecordError(f".param {name} = {match[1]} holds an unknown name")
+    return eval(expression, {"__builtins__": {}})
 
 
-def resize(size, target_pf):
-    """Scale w and l together to the target value, on a 0.01 um grid; None for no capacitor."""
-    if target_pf <= 0:
-        return None
-    width, length = size
-    area = MIM_AREA_PF * width * length
-    edge = 2 * MIM_EDGE_PF * (width + length)
-    scale = (-edge + math.sqrt(edge * edge + 4 * area * target_pf)) / (2 * area)
-    return round(width * scale, 2), round(length * scale, 2)
+class MimModel:
+    """cap_mim_m3_1 as signoff includes it, C = ca (w + dw) (l + dw) with no edge term."""
 
+    def __init__(self, run_deck):
+        deck = Path(run_deck).read_text()
+        switches = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+        if float(switches.get("MC_PR_SWITCH", "1")) != 0:
+            raise sr.RecordError(f"{run_deck} runs with process variation on")
+        values = {"corner_factor": float(switches.get("corner_factor", "1"))}
+
+        includes = re.findall(r"^\.include\s+(\S+)", deck, re.MULTILINE)
+        parameters = [name for name in includes if re.search(r"parameters_cap_\w+\.spice$", name)]
+        models = [name for name in includes if name.endswith("models_capacitors.spice")]
+        if len(parameters) != 1 or len(models) != 1:
+            raise sr.RecordError(f"{run_deck} does not include exactly one capacitor parameter and model file")
+
+        body = re.search(r"\.subckt\s+sky130_fd_pr__cap_mim_m3_1\b(.*?)\.ends", Path(models[0]).read_text(),
+                         re.DOTALL | re.IGNORECASE)
+        if not body or "w+sw_cap_mim_dw*1e6" not in body[1] or "sw_cap_mim_ca*wc*lc" not in body[1]:
+            raise sr.RecordError(f"cap_mim_m3_1 in {models[0]} no longer has the form C = ca (w + dw) (l + dw)")
+
+        text = Path(parameters[0]).read_text()
+        self.area_pf = param_expression(text, "sw_cap_mim_ca", values) * 1e12  # pF per um2
+        self.dw_um = param_expression(text, "sw_cap_mim_dw", values) * 1e6
+
+    def pf(self, size):
+        if size is None:
+            return 0.0
+        width, length = size
+        return self.area_pf * (width + self.dw_um) * (length + self.dw_um)
+
+    def resize(self, size, target_pf):
+        """w and l scaled together to the target value on a 0.01 um grid, or None for no capacitor."""
+        if target_pf <= 0:
+            return None
+        width, length = size
+        a = width * length
+        b = self.dw_um * (width + length)
+        c = self.dw_um ** 2 - target_pf / self.area_pf
+        scale = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+        return round(width * scale, 2), round(length * scale, 2)
+
+
+# BLOCK COPIES
 
 def find_instance(text, name):
     for line in text.splitlines():
@@ -68,6 +110,10 @@ def with_size(text, name, size):
             params = re.sub(r"\bl\s*=\s*\S+", f"l={size[1]:g}", params)
             lines.append(f"{match['name']} {match['nodes']} {match['model']}{params}")
     return "\n".join(lines) + "\n"
+
+
+def size_text(size):
+    return "removed" if size is None else f"{size[0]:g} x {size[1]:g}"
 
 
 # REJECTION CURVES
@@ -111,9 +157,20 @@ def band_worst(freqs, values, band=BAND_HZ):
     return min(inside + [at_frequency(freqs, values, low), at_frequency(freqs, values, high)])
 
 
-def pick(points, margin_deg):
-    """The point of highest worst-case rejection whose margin holds at every load, or None."""
-    held = [point for point in points if min(point["pm"].values()) >= margin_deg]
+# KEEP RULE
+
+def verdict(point, margin_deg, undershoot_mv):
+    misses = []
+    if min(point["pm"].values()) < margin_deg:
+        misses.append("margin")
+    if point["undershoot_mv"] > undershoot_mv:
+        misses.append("undershoot")
+    return misses
+
+
+def pick(points, margin_deg, undershoot_mv):
+    """The point of highest worst-case rejection that holds the margin at every load and the undershoot."""
+    held = [point for point in points if not verdict(point, margin_deg, undershoot_mv)]
     return max(held, key=lambda point: point["worst_db"]) if held else None
 
 
@@ -134,16 +191,20 @@ class Sweep:
         self.text = {cell: (sr.ROOT / path).read_text() for cell, path in self.files.items()}
         self.psrcap = read_size(self.text["ldo_psrcap"], "xc1")
         self.cff = read_size(self.text["ldo_ccap"], "xcff")
-        pm_row = next(row for row in config["spec"] if row["name"] == "pm")
-        self.margin_deg = pm_row["min"]
-        self.loads = pm_row["at"]["iload"]
+
+        rows = {row["name"]: row for row in config["spec"]}
+        self.margin_deg = rows["stability"]["min"]
+        self.loads = rows["stability"]["at"]["iload"]
+        self.undershoot_mv = rows["undershoot"]["max"]
         self.points = {}
+        self.kinds = set()
+        self.mim = None
 
     def point(self, psrcap, cff):
-        """Set up one point; the simulations run later in run()."""
+        """Set up one point; its simulations run in run()."""
         key = (psrcap, cff)
         if key not in self.points:
-            label = f"psrcap_{mim_pf(psrcap):.2f}p_cff_{mim_pf(cff):.2f}p"
+            label = f"xc1_{size_text(psrcap).replace(' ', '')}_xcff_{size_text(cff).replace(' ', '')}"
             folder = self.out / label
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "ldo_psrcap.sp").write_text(with_size(self.text["ldo_psrcap"], "xc1", psrcap))
@@ -158,129 +219,167 @@ class Sweep:
         return self.points[key]
 
     def run(self, points):
+        loads = ",".join(f"{load:g}" for load in self.loads)
         tasks = []
         for point in points:
-            if "worst_db" in point:
-                continue
-            tasks.append((point, "psr", f"vdd={SUPPLY_V}"))
-            tasks += [(point, "loop", f"iload={load:g}") for load in self.loads]
+            if "worst_db" not in point:
+                tasks += [(point, "psr", f"vdd={SUPPLY_V:g}"), (point, "loop", f"iload={loads}"),
+                          (point, "loadstep", None)]
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(lambda task: self.simulate(*task), tasks))
+        if self.mim is None:
+            self.mim = MimModel(next(points[0]["folder"].glob("psr/spec/psr/*/run.sp")))
         for point in points:
-            print(f"{point['label']}: worst {point['worst_db']:.2f} dB, "
+            print(f"{point['label']}: worst {point['worst_db']:.2f} dB, undershoot {point['undershoot_mv']:.0f} mV, "
                   + ", ".join(f"pm {point['pm'][load]:.1f} deg at {load:g} A" for load in self.loads), flush=True)
 
     def simulate(self, point, bench, at):
-        name = at.replace("=", "_")
-        out = point["folder"] / f"{bench}_{name}"
+        out = point["folder"] / bench
         figures, _ = sr.simulate(point["config"], [bench], out.relative_to(sr.ROOT), CORNER, at=at,
-                                 log=point["folder"] / f"{bench}_{name}.log")
-        values = single(figures, bench)
+                                 log=point["folder"] / f"{bench}.log")
+        self.kinds |= sr.netlists(out.relative_to(sr.ROOT))
+        lines = {where: values for (name, where, mismatch), values in figures.items()
+                 if name == bench and not mismatch}
+
         if bench == "loop":
-            point["pm"][float(at.split("=")[1])] = values["pm_deg"][0]
+            for where, values in lines.items():
+                load = float(re.search(r"iload=(\S+)", where)[1])
+                point["pm"][load] = values["pm_deg"][0]
+            if sorted(point["pm"]) != sorted(self.loads):
+                raise sr.RecordError(f"{point['label']}: loop printed loads {sorted(point['pm'])}")
             return
+
+        if len(lines) != 1:
+            raise sr.RecordError(f"{point['label']}: expected one line of {bench} figures, found {len(lines)}")
+        values = next(iter(lines.values()))
+        if bench == "loadstep":
+            point["undershoot_mv"] = values["undershoot_mv"][0]
+            return
+
         curves = list(out.glob("spec/psr/*/psr_curves.txt"))
         if len(curves) != 1:
             raise sr.RecordError(f"expected one psr_curves.txt under {out}, found {len(curves)}")
         freqs, (macro, without_psrcap, without_cff) = read_curves(curves[0])
         point.update(curves=(freqs, macro, without_psrcap, without_cff),
                      worst_db=band_worst(freqs, macro),
-                     db={freq: values[f"psr_{freq}meg_db"][0] for freq in (1, 2, 5)})
+                     db={freq: values[f"psr_{freq}meg_db"][0] for freq in SPOT_MHZ})
 
 
-def single(figures, bench):
-    found = [values for (name, _, mismatch), values in figures.items() if name == bench and not mismatch]
-    if len(found) != 1:
-        raise sr.RecordError(f"expected one line of {bench} figures, found {len(found)}")
-    return found[0]
+# RECORD
 
-
-# RECORD AND PLOT
-
-def table(points, sweep, chosen):
+def table(points, sweep, best, present):
+    chosen = pick(points, sweep.margin_deg, sweep.undershoot_mv)
     rows = []
     for point in points:
-        rows.append([f"{mim_pf(point['psrcap']):.2f}", size_text(point["psrcap"]),
-                     f"{mim_pf(point['cff']):.2f}", size_text(point["cff"]),
-                     f"{point['worst_db']:.2f}", *(f"{point['db'][freq]:.2f}" for freq in (1, 2, 5)),
+        misses = verdict(point, sweep.margin_deg, sweep.undershoot_mv)
+        status = "misses " + " and ".join(misses) if misses else "holds"
+        if point is chosen:
+            status = "kept" if point is best else "best of this sweep"
+        if point is present:
+            status += ", present"
+        rows.append([f"{sweep.mim.pf(point['psrcap']):.2f}", size_text(point["psrcap"]),
+                     f"{sweep.mim.pf(point['cff']):.2f}", size_text(point["cff"]),
+                     f"{point['worst_db']:.2f}", *(f"{point['db'][freq]:.2f}" for freq in SPOT_MHZ),
                      *(f"{point['pm'][load]:.1f}" for load in sweep.loads),
-                     "kept" if point is chosen else ("holds" if min(point["pm"].values()) >= sweep.margin_deg
-                                                     else "fails")])
+                     f"{point['undershoot_mv']:.0f}", status])
     return rows
 
 
-def size_text(size):
-    return "removed" if size is None else f"{size[0]:g} x {size[1]:g}"
+def choice_text(name, chosen, key, present_size, mim):
+    if chosen is None:
+        return f"No point of this sweep holds both the margin and the undershoot, so it names no value of {name}.\n\n"
+    value = f"{mim.pf(chosen[key]):.2f} pF ({size_text(chosen[key])} um)"
+    if chosen[key] == present_size:
+        return f"This sweep keeps {name} at {value}, which is the present value.\n\n"
+    return f"This sweep keeps {name} at {value}, which is not the present value.\n\n"
 
 
-def write_record(path, sweep, psrcap_points, cff_points, chosen_psrcap, chosen_cff, plot):
-    loads = ", ".join(f"{load * 1e3:g} mA" for load in sweep.loads)
-    header = ["psrcap (pF)", "xc1 w x l (um)", "Cff (pF)", "xcff w x l (um)", "worst 1-5 MHz (dB)",
-              "1 MHz (dB)", "2 MHz (dB)", "5 MHz (dB)",
-              *(f"PM {load * 1e3:g} mA (deg)" for load in sweep.loads), "margin"]
+def point_text(point, mim):
+    return (f"ldo_psrcap at {mim.pf(point['psrcap']):.2f} pF with Cff at {mim.pf(point['cff']):.2f} pF, "
+            f"{point['worst_db']:.2f} dB worst from 1 to 5 MHz, {min(point['pm'].values()):.1f} degrees of "
+            f"least margin and {point['undershoot_mv']:.0f} mV of undershoot")
+
+
+def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap, plot):
+    mim = sweep.mim
+    loads = ", ".join(f"{load * 1e3:g}" for load in sweep.loads) + " mA"
+    header = ["psrcap (pF)", "xc1 (um)", "Cff (pF)", "xcff (um)", "worst 1-5 MHz (dB)",
+              *(f"{freq} MHz (dB)" for freq in SPOT_MHZ),
+              *(f"PM {load * 1e3:g} mA (deg)" for load in sweep.loads), "undershoot (mV)", "status"]
     text = "Gate capacitor and Cff sweep\n============================\n\n"
     text += sr.generated_note("make sweep", "scripts/psrcap_sweep.py")
     text += (
         "ldo_psrcap (xc1) and Cff (xcff in ldo_ccap) are resized in copies of their blocks, and every other "
-        "block is the project's. Each point runs the psr bench at tt, 1.8 V and 10 mA, and the loop bench "
-        f"with its ideal current-sink load at tt and {loads}. The rejection is the macro's, on the schematic. "
-        "The worst case over 1 to 5 MHz is taken from the bench's curve, with the band's ends interpolated "
-        "in log frequency. The values in pF follow from w and l with the kit's typical MIM coefficients "
-        "(2 fF/um2 and 0.19 fF/um of edge).\n\n"
-        f"We keep the point with the highest worst-case rejection over 1 to 5 MHz whose phase margin is "
-        f"{sweep.margin_deg:g} degrees or more at {loads}. The present blocks have xc1 at "
-        f"{size_text(sweep.psrcap)} um ({mim_pf(sweep.psrcap):.2f} pF) and xcff at {size_text(sweep.cff)} um "
-        f"({mim_pf(sweep.cff):.2f} pF).\n\n")
+        f"block is the project's. Each point runs three benches at tt, {sr.netlist_text(sweep.kinds)}: "
+        f"the psr bench at {SUPPLY_V:g} V and 10 mA, the loop bench with its ideal current-sink load at "
+        f"{loads}, and the loadstep bench (0.1 to 10 mA in 1 us). The rejection is the macro's. Its worst "
+        "case over 1 to 5 MHz is taken from the bench's curve, with the band ends interpolated in log "
+        "frequency.\n\n"
+        "The values in pF follow from w and l through the kit's cap_mim_m3_1 model at tt, as signoff "
+        f"includes it: C = ca (w + dw) (l + dw) with ca = {mim.area_pf * 1e3:.3g} fF/um2 (sw_cap_mim_ca) and "
+        f"dw = {mim.dw_um:.3g} um (sw_cap_mim_dw). A resized capacitor keeps its aspect ratio.\n\n"
+        "We keep the point with the highest worst-case rejection over 1 to 5 MHz among those whose phase "
+        f"margin is {sweep.margin_deg:g} degrees or more at every load of the stability row ({loads}) and "
+        f"whose undershoot is within the {sweep.undershoot_mv:g} mV limit. The present blocks have xc1 at "
+        f"{size_text(sweep.psrcap)} um ({mim.pf(sweep.psrcap):.2f} pF) and xcff at {size_text(sweep.cff)} um "
+        f"({mim.pf(sweep.cff):.2f} pF).\n\n")
+
+    every = list({id(point): point for point in psrcap_points + [p for _, points, _ in cff_sweeps for p in points]}
+                 .values())
+    best = pick(every, sweep.margin_deg, sweep.undershoot_mv)
+    text += "Result\n------\n\n"
+    text += f"The present design gives {point_text(present, mim)}.\n\n"
+    if best is None:
+        text += "No point of either sweep holds both the margin and the undershoot.\n\n"
+    elif best is present:
+        text += "Over every point of both sweeps the keep rule picks the present design.\n\n"
+    else:
+        text += (f"Over every point of both sweeps the keep rule picks {point_text(best, mim)}. This is not "
+                 f"the present design, whose worst-case rejection is {best['worst_db'] - present['worst_db']:.2f} dB "
+                 "lower. The blocks are not changed by this record.\n\n")
 
     text += "Gate capacitor\n--------------\n\n"
-    text += f"Cff stays at its present size while ldo_psrcap is swept. A value of 0 pF means xc1 removed.\n\n"
-    text += sr.rst_table(header, table(psrcap_points, sweep, chosen_psrcap)) + "\n"
-    if chosen_psrcap:
-        text += f"The sweep keeps ldo_psrcap at {mim_pf(chosen_psrcap['psrcap']):.2f} pF.\n\n"
-    else:
-        text += ("No point holds the phase margin at both loads, so the sweep has no optimum. "
-                 f"The Cff sweep below runs at the present ldo_psrcap ({mim_pf(sweep.psrcap):.2f} pF).\n\n")
+    text += "Cff stays at its present size while ldo_psrcap is swept. A value of 0 pF means that xc1 is removed.\n\n"
+    text += sr.rst_table(header, table(psrcap_points, sweep, best, present)) + "\n"
+    text += choice_text("ldo_psrcap", chosen_psrcap, "psrcap", sweep.psrcap, mim)
 
-    text += "Cff\n---\n\n"
-    text += "Cff is scaled around its present size at the ldo_psrcap value above. A value of 0 pF means xcff removed.\n\n"
-    text += sr.rst_table(header, table(cff_points, sweep, chosen_cff)) + "\n"
-    if chosen_cff:
-        text += f"The sweep keeps Cff at {mim_pf(chosen_cff['cff']):.2f} pF.\n\n"
-    else:
-        text += "No Cff value holds the phase margin at both loads, so this sweep has no optimum either.\n\n"
+    for at_psrcap, points, chosen in cff_sweeps:
+        title = f"Cff at {mim.pf(at_psrcap):.2f} pF of ldo_psrcap"
+        text += f"{title}\n{'-' * len(title)}\n\n"
+        reason = "the present value" if at_psrcap == sweep.psrcap else "the value that the gate capacitor sweep keeps"
+        text += (f"Cff is scaled from 0 to 1.5 times its present value with ldo_psrcap at {reason}. "
+                 "A value of 0 pF means that xcff is removed.\n\n")
+        text += sr.rst_table(header, table(points, sweep, best, present)) + "\n"
+        text += choice_text("Cff", chosen, "cff", sweep.cff, mim)
 
     text += "Rejection curves\n----------------\n\n"
     text += (f".. image:: ../{Path(plot).name}\n\n"
-             "The curves are from the psr bench at tt, 1.8 V and 10 mA with the present blocks: the macro, "
-             "ldo_reg (without ldo_psrcap), and the macro with Cff returned to a filtered copy of VIN (without "
-             "Cff's injection). The fourth curve is the last of these at the 0 pF point of the gate capacitor "
-             "sweep, so it has neither capacitor acting.\n")
+             f"The curves are from the psr bench at tt, {SUPPLY_V:g} V and 10 mA with the present blocks. The "
+             "bench prints three of them: the macro, ldo_reg (the macro without ldo_psrcap), and the macro "
+             "with Cff returned to a filtered copy of VIN (without Cff's injection). The fourth is the last of "
+             "these at the 0 pF point of the gate capacitor sweep, so neither capacitor acts in it. The plot "
+             "is drawn by ``make plot-psr`` (scripts/plots.py) from the same run.\n\n")
+    curves = curve_set(present, psrcap_points[0])
+    text += sr.rst_table(["Frequency (MHz)", *(f"{name} (dB)" for name, _ in curves[1:])],
+                         [[f"{freq / 1e6:g}", *(f"{at_frequency(curves[0][1], values, freq):.2f}"
+                                                for _, values in curves[1:])] for freq in CURVE_TABLE_HZ]
+                         + [["worst 1 to 5", *(f"{band_worst(curves[0][1], values):.2f}"
+                                               for _, values in curves[1:])]])
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
 
 
-def draw(path, baseline, no_psrcap):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def curve_set(present, no_psrcap):
+    freqs, macro, without_psrcap, without_cff = present["curves"]
+    none_freqs, _, _, without_either = no_psrcap["curves"]
+    if none_freqs != freqs:
+        raise sr.RecordError("the 0 pF point has another frequency grid")
+    return [("frequency", freqs), ("macro", macro), ("without ldo_psrcap", without_psrcap),
+            ("without Cff", without_cff), ("without either", without_either)]
 
-    freqs, macro, without_psrcap, without_cff = baseline["curves"]
-    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
-    axes.semilogx(freqs, macro, label="ldo (ldo_psrcap and Cff)", linewidth=1.6)
-    axes.semilogx(freqs, without_psrcap, label="without ldo_psrcap (ldo_reg)", linewidth=1.2)
-    axes.semilogx(freqs, without_cff, label="without Cff injection", linewidth=1.2)
-    axes.semilogx(no_psrcap["curves"][0], no_psrcap["curves"][3], "--",
-                  label="without either", linewidth=1.2)
-    axes.axvspan(*BAND_HZ, color="0.9", zorder=0)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply rejection (dB)")
-    axes.set_title("Supply rejection, tt, 1.8 V, 10 mA, schematic", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+
+def by_value(points, value):
+    return sorted({id(point): point for point in points}.values(), key=value)
 
 
 def main():
@@ -292,19 +391,31 @@ def main():
     args = parser.parse_args()
 
     sweep = Sweep(args.out, args.jobs)
-    baseline = sweep.point(sweep.psrcap, sweep.cff)
-    psrcap_points = [sweep.point(resize(sweep.psrcap, value), sweep.cff) for value in PSRCAP_PF]
-    sweep.run([baseline] + psrcap_points)
-    chosen_psrcap = pick(psrcap_points, sweep.margin_deg)
+    present = sweep.point(sweep.psrcap, sweep.cff)
+    sweep.run([present])
 
-    at_psrcap = chosen_psrcap["psrcap"] if chosen_psrcap else sweep.psrcap
-    cff_points = [sweep.point(at_psrcap, resize(sweep.cff, factor * mim_pf(sweep.cff))) for factor in CFF_FACTORS]
-    sweep.run(cff_points)
-    chosen_cff = pick(cff_points, sweep.margin_deg)
+    psrcap_points = [sweep.point(sweep.mim.resize(sweep.psrcap, value), sweep.cff) for value in PSRCAP_PF]
+    psrcap_points = by_value(psrcap_points + [present], lambda point: sweep.mim.pf(point["psrcap"]))
+    sweep.run(psrcap_points)
+    chosen_psrcap = pick(psrcap_points, sweep.margin_deg, sweep.undershoot_mv)
 
-    draw(sr.ROOT / args.plot, baseline, psrcap_points[0])
-    write_record(sr.ROOT / args.record, sweep, psrcap_points, cff_points, chosen_psrcap, chosen_cff, args.plot)
-    print(f"wrote {args.record} and {args.plot}")
+    cff_at = [sweep.psrcap]
+    if chosen_psrcap and chosen_psrcap is not present:
+        cff_at.append(chosen_psrcap["psrcap"])
+    cff_sweeps = []
+    for at_psrcap in cff_at:
+        points = [sweep.point(at_psrcap, sweep.mim.resize(sweep.cff, factor * sweep.mim.pf(sweep.cff)))
+                  for factor in CFF_FACTORS] + [sweep.point(at_psrcap, sweep.cff)]
+        points = by_value(points, lambda point: sweep.mim.pf(point["cff"]))
+        sweep.run(points)
+        cff_sweeps.append((at_psrcap, points, pick(points, sweep.margin_deg, sweep.undershoot_mv)))
+
+    curves = curve_set(present, psrcap_points[0])
+    data = {"title": f"Supply rejection at tt, {SUPPLY_V:g} V, 10 mA, {sr.netlist_text(sweep.kinds)}",
+            "band_hz": BAND_HZ, "freqs": curves[0][1], "curves": {name: values for name, values in curves[1:]}}
+    (sweep.out / "psr_curves.json").write_text(json.dumps(data))
+    write_record(sr.ROOT / args.record, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap, args.plot)
+    print(f"wrote {args.record} and {Path(args.out) / 'psr_curves.json'}")
 
 
 if __name__ == "__main__":

@@ -130,6 +130,34 @@ def figure(figures, bench, where, name, mismatch=False):
         raise RecordError(f"{bench} at {where} printed no {name}") from None
 
 
+def figures_at(figures, bench, where):
+    try:
+        return figures[(bench, where, False)]
+    except KeyError:
+        raise RecordError(f"{bench} printed no figures at {where}") from None
+
+
+def netlists(out):
+    """Cell and netlist kind (schematic, or one made from a layout) of every netlist that a run used."""
+    files = sorted((ROOT / out / "netlists").glob("*.spice"))
+    if not files:
+        raise RecordError(f"{ROOT / out / 'netlists'} holds no netlists")
+    kinds = set()
+    for path in files:
+        cell, _, kind = path.name[:-len(".spice")].rpartition(".")
+        if not cell:
+            raise RecordError(f"{path.name} does not read as CELL.KIND.spice")
+        kinds.add((cell, kind))
+    return kinds
+
+
+def netlist_text(kinds):
+    drawn = sorted(f"{cell} ({kind})" for cell, kind in kinds if kind != "schematic")
+    if not drawn:
+        return "on the schematic"
+    return "with " + ", ".join(drawn) + " and the other blocks on the schematic"
+
+
 # RECORDS
 
 def commit_text():
@@ -141,7 +169,9 @@ def commit_text():
         return result.stdout
 
     commit = git("rev-parse", "--short=12", "HEAD").strip()
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    # whole paths from git diff, because slicing fixed columns off status lines loses the first
+    # letter of a path once the output has been stripped
+    changed = [name for name in git("diff", "--name-only", "HEAD").splitlines() if name.strip()]
     changed = [name for name in changed if not name.startswith("doc/")]
     return commit + (" with local changes to " + ", ".join(changed) if changed else "")
 

@@ -1,0 +1,99 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import simrecords as sr
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+STEPS = [("up", "0.8 to 1.2 mA", 10e-6, "dev_up_mv", "ring_up_mhz", "ratio_up", "settle_up_ns"),
+         ("down", "1.2 to 0.8 mA", 12e-6, "dev_down_mv", "ring_down_mhz", "ratio_down", "settle_down_ns")]
+WINDOW_S = 0.6e-6
+
+
+def read_wave(path):
+    times, volts = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            time, volt = (float(item) for item in line.split())
+        except ValueError:
+            raise sr.RecordError(f"{path}:{number}: expected a time and a voltage") from None
+        times.append(time)
+        volts.append(volt)
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise sr.RecordError(f"{path}: times missing or not rising")
+    return times, volts
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/ringdown")
+    parser.add_argument("--record", default="doc/records/ringdown.rst")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+
+    corners = ",".join(CORNERS)
+    figures, _ = sr.simulate(sr.CONFIG, ["ringdown"], args.out, corners, jobs=args.jobs,
+                             log=sr.ROOT / args.out / "sim.log")
+    kinds = sr.netlists(args.out)
+    results = {}
+    for corner in CORNERS:
+        values = sr.figures_at(figures, "ringdown", corner)
+        results[corner] = {name: values[name][0] for step in STEPS for name in step[3:]}
+        if any(value is None for value in results[corner].values()):
+            raise sr.RecordError(f"ringdown at {corner} left a figure without a value")
+
+    # TABLES
+    text = "Ring-down after a small load step\n=================================\n\n"
+    text += sr.generated_note("make ringdown", "scripts/ringdown.py")
+    text += (
+        "The ringdown bench steps the load of the macro from 0.8 to 1.2 mA at 10 us and back at 12 us, with "
+        "20 ns edges, and keeps VOUT on a 1 ns step. A step this small keeps the loop close to linear, so the "
+        "ring shows the damping of the loop near 1 mA. The run is "
+        f"``signoff sim {sr.CONFIG} ringdown --corner {corners}``, {sr.netlist_text(kinds)}.\n\n"
+        "The figures are:\n\n"
+        "- deviation, from the final value to the first dip (step up) or peak (step down), where the final "
+        "value is the mean over the last 0.2 us before the next step\n"
+        "- ring frequency, from the first turning point after the output is back within a tenth of its "
+        "deviation to the next one, taken as half a period\n"
+        "- decay ratio, the second dip (or peak) over the first, both from the final value\n"
+        "- settling time, from the start of the edge to the last exit from a band of 1 mV about the final "
+        "value\n\n"
+        "A ring frequency and decay ratio of zero mean that the output recovered without a turning point.\n\n")
+    for direction, load, start, *names in STEPS:
+        title = f"Step {direction}, {load}"
+        text += f"{title}\n{'-' * len(title)}\n\n"
+        text += sr.rst_table(["Corner", "Deviation (mV)", "Ring (MHz)", "Decay ratio", "Settling (ns)"],
+                             [[corner, f"{results[corner][names[0]]:.1f}", f"{results[corner][names[1]]:.2f}",
+                               f"{results[corner][names[2]]:.3f}", f"{results[corner][names[3]]:.0f}"]
+                              for corner in CORNERS]) + "\n"
+
+    # WAVEFORMS
+    waves = {}
+    for corner in CORNERS:
+        paths = list((sr.ROOT / args.out / "spec" / "ringdown").glob(f"{corner}/ringdown_vout.txt"))
+        if len(paths) != 1:
+            raise sr.RecordError(f"expected one ringdown_vout.txt at {corner}, found {len(paths)}")
+        waves[corner] = read_wave(paths[0])
+    data = {"title": f"VOUT after a 0.4 mA load step, {sr.netlist_text(kinds)}",
+            "windows": [(f"step {direction}, {load}", start, start - 0.05e-6, start + WINDOW_S)
+                        for direction, load, start, *_ in STEPS],
+            "waves": waves}
+    (sr.ROOT / args.out / "ringdown.json").write_text(json.dumps(data))
+    text += (".. image:: ../ringdown.png\n\n"
+             "The waveforms are drawn by ``make plot-ringdown`` (scripts/plots.py) from the same run.\n")
+
+    Path(sr.ROOT / args.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(sr.ROOT / args.record).write_text(text)
+    for corner in CORNERS:
+        print(f"ringdown {corner}: " + ", ".join(f"{name}={value:g}" for name, value in results[corner].items()))
+    print(f"wrote {args.record} and {Path(args.out) / 'ringdown.json'}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sr.RecordError as error:
+        sys.exit(f"ringdown: {error}")

@@ -83,3 +83,17 @@ Then `make` runs the whole sign-off (under a minute at 8 cores), and `make test`
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv, pair_vds_v |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
+| `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a 0.8 to 1.2 mA step and back (records only) |
+
+## Records
+
+The longer runs are make targets outside CI. Each writes a generated record into `doc/records/`, and they use at most three ngspice processes at once (`JOBS`).
+
+| Target | Record | Runs |
+|---|---|---|
+| `make sweep` | `psrcap_sweep.rst`, `doc/psr_curves.png` | ldo_psrcap from 0 to 20 pF and Cff from 0 to 1.5 times its value, psr, loop and loadstep at tt |
+| `make crossings` | `crossings.rst` | every bench but iq and ringdown at seven crossings of process, supply, temperature and passives |
+| `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
+| `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at tt, ss_cold and ff_hot |
+
+The plots need matplotlib, which the targets install with pip (or Debian's python3-matplotlib) when it is missing. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the record scripts.
