@@ -33,14 +33,19 @@ let loop_db = db((tv*ti - 1)/(tv + ti + 2))
 let loop_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
+* a loop whose phase stays above -180 degrees up to 1 GHz has no gain margin to print
+let f180 = 0
 meas ac f180 when loop_deg=-180 fall=1
-meas ac gain_180 find loop_db at=f180
 meas ac dc_gain_db find loop_db at=1k
 meas ac lf_phase_deg find loop_deg at=1k
 meas ac loop_1meg_db find loop_db at=1meg
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
-let gm_db = -gain_180
-print pm_deg ugf_mhz gm_db
+print pm_deg ugf_mhz
+if f180 > 0
+  meas ac gain_180 find loop_db at=f180
+  let gm_db = -gain_180
+  print gm_db
+end
 .endc
 .end

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -70,6 +71,11 @@ def missed(row):
     return row["Status"].startswith("missed")
 
 
+def verdict(row):
+    """signoff's status without its netlist words, which the record states once from the run's netlists."""
+    return re.sub(r"\s+on the [^()]*?(?=\s*\(|$)", "", row["Status"])
+
+
 def write_record(path, command, config, config_path, results, kinds):
     names = {row["about"]: row["name"] for row in config["spec"]}
     stretch = {row["name"] for row in config["spec"] if row.get("stretch")}
@@ -84,7 +90,9 @@ def write_record(path, command, config, config_path, results, kinds):
         "specification's supply and temperature ranges. Each crossing "
         f"runs the benches {', '.join(BENCHES)} once, {sr.netlist_text(kinds)}, through ``signoff sim`` on a "
         f"generated configuration ({config_path}) that includes the project's and adds the "
-        "crossings as corners. The status of each row is signoff's own, from the table that the run leaves.\n\n")
+        "crossings as corners. The status of each row is signoff's own, from the table that the run leaves. "
+        "The netlists are named from the files that signoff used, because its status reads \"on the "
+        "schematic\" for a run with an extracted block as well.\n\n")
 
     text += sr.rst_table(["Crossing", "Process", "Supply (V)", "Temp (C)", "Passives", "Case"],
                          [[crossing["name"], crossing["process"], f"{crossing['vdd']:g}", f"{crossing['temp']:g}",
@@ -110,7 +118,7 @@ def write_record(path, command, config, config_path, results, kinds):
                  "with its worst value.\n\n")
         text += sr.rst_table(["Crossing", "Row", "Worst", "Limit", "Where", "Status"],
                              [[crossing, names.get(row["Row"], row["Row"]), f"{row['Worst']} {row['Unit']}",
-                               f"{row['Limit']} {row['Unit']}", row["Where"], row["Status"]]
+                               f"{row['Limit']} {row['Unit']}", row["Where"], verdict(row)]
                               for crossing, row in misses]) + "\n"
     else:
         text += "Every row is met at every crossing.\n\n"

@@ -83,8 +83,8 @@ def main():
 
     text = "Mismatch at the typical corner\n==============================\n\n"
     text += sr.generated_note("make mismatch", "scripts/mismatch.py")
-    text += (f"The psr and loop benches run at tt {sr.netlist_text(kinds)} with {SAMPLES} mismatch samples, "
-             f"which signoff draws with the fixed seeds 1 to {SAMPLES}. The commands are:\n\n")
+    text += (f"The psr and loop benches run at tt with {SAMPLES} mismatch samples, {sr.netlist_text(kinds)}. "
+             f"signoff draws the samples with the fixed seeds 1 to {SAMPLES}. The commands are:\n\n")
     text += "".join(f"- ``{command}``\n" for command in commands) + "\n"
     text += ("The nominal value is the run without mismatch. The limits are those of the specification's rows, "
              "which judge the nominal runs only.\n\n")

@@ -138,24 +138,29 @@ def figures_at(figures, bench, where):
 
 
 def netlists(out):
-    """Cell and netlist kind (schematic, or one made from a layout) of every netlist that a run used."""
+    """Cell and kind of every netlist that a run used: schematic (CELL.schematic.spice) or extracted."""
     files = sorted((ROOT / out / "netlists").glob("*.spice"))
     if not files:
         raise RecordError(f"{ROOT / out / 'netlists'} holds no netlists")
     kinds = set()
     for path in files:
-        cell, _, kind = path.name[:-len(".spice")].rpartition(".")
-        if not cell:
-            raise RecordError(f"{path.name} does not read as CELL.KIND.spice")
+        cell, _, kind = path.name[:-len(".spice")].partition(".")
+        if not kind:
+            # an extracted cell has no kind in its name, only in its title line
+            with open(path) as handle:
+                title = handle.readline()
+            if "extracted" not in title.lower():
+                raise RecordError(f"{path.name} is neither a schematic nor an extracted netlist: {title.strip()}")
+            kind = "extracted"
         kinds.add((cell, kind))
     return kinds
 
 
 def netlist_text(kinds):
-    drawn = sorted(f"{cell} ({kind})" for cell, kind in kinds if kind != "schematic")
+    drawn = sorted(cell for cell, kind in kinds if kind != "schematic")
     if not drawn:
         return "on the schematic"
-    return "with " + ", ".join(drawn) + " and the other blocks on the schematic"
+    return f"with {', '.join(drawn)} extracted from the layout and the other blocks on the schematic"
 
 
 # RECORDS

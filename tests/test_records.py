@@ -167,6 +167,8 @@ class TableTests(unittest.TestCase):
             rows = crossings.read_table(path)
             self.assertEqual([crossings.missed(row) for row in rows], [True, False])
             self.assertEqual(rows[0]["Worst"], "302.43")
+            self.assertEqual(crossings.verdict(rows[0]), "missed")
+            self.assertEqual(crossings.verdict({"Status": "missed on the schematic (stretch)"}), "missed (stretch)")
 
     def test_garbled_table(self):
         with tempfile.TemporaryDirectory() as folder:
