@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all signoff test tools clean
+.PHONY: all signoff test tools clean gds
 
 all: signoff
 
@@ -22,3 +22,12 @@ tools:
 
 clean:
 	rm -rf build
+
+# LAYOUT
+PYTHON_EXE ?= python3
+CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp
+
+gds: build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS)
+	$(PYTHON_EXE) layout/ldo_core.py

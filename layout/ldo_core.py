@@ -1,0 +1,589 @@
+#!/usr/bin/env python3
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = [ROOT / "blocks" / name for name in
+            ("ldo_core.sp", "ldo_erramp.sp", "ldo_comp.sp", "ldo_divider.sp")]
+OUTPUT = ROOT / "build" / "gds" / "ldo_core.gds"
+TOP = "ldo_core"
+PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X"]
+
+# PLACEMENT PLAN
+# Rows from the bottom up. An item is an instance, one part of a split
+# instance ("xmsf.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
+ROWS = [
+    ("divider_dummy_low", ["dummy:xr1"]),
+    ("divider_a1", ["xr3"]),
+    ("divider_b1", ["xr1"]),
+    ("divider_a2", ["xr4"]),
+    ("divider_b2", ["xr2"]),
+    ("divider_a3", ["xr5"]),
+    ("divider_dummy_high", ["dummy:xr1"]),
+    ("rcm_dummy_low", ["dummy:xrcma", "dummy:xrcma"]),
+    ("rcm", ["xrcma", "xrcmb"]),
+    ("rcm_dummy_high", ["dummy:xrcma", "dummy:xrcma"]),
+    ("mirror_resistor", ["xrsb"]),
+    ("cg_resistor_low", ["xry.1"]),
+    ("cg_resistor_high", ["xry.2"]),
+    ("pair_low", ["dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1"]),
+    ("pair_high", ["dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1"]),
+    ("tail", ["xm0", "xm0r", "xmtd", "xmp1", "xmrd", "xmcgr"]),
+    ("sinks", ["xmsr", "xmbr", "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
+    ("mirror", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
+                "xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2", "xmcg"]),
+    ("pmos_bias", ["xmrep", "xmtr", "xmp2", "xmp3",
+                   "dummy:xm2a", "xm2a", "xm2b", "dummy:xm2a"]),
+    ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3",
+                      "xm3b3", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
+]
+
+FINGERS = {  # gate fingers in one diffusion
+    "xmtr": 8,
+    "xmcg": 8,
+    "xmsf": 2,
+    "xmbf": 2,
+}
+
+PARTS = {  # parallel islands of a MOS, or series segments of a resistor
+    "xmsf": 2,
+    "xmbf": 2,
+    "xm4a": 2,
+    "xm4b": 2,
+    "xm5a": 2,
+    "xm5b": 2,
+    "xry": 2,
+}
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LVTN = (125, 44)
+
+# RULES, nm
+GRID = 5
+ISLAND_GAP = 800
+RES_GAP = 1000
+ROW_LEFT = 1200
+TRACK_PITCH = 500
+TRACK_WIDTH = 300
+COLUMN_PITCH = 800
+GATE_PAD = -400  # gate contact, left of the diffusion
+TAP_LOW = 650  # tap strip above the tallest gate bar of a row
+TAP_HIGH = 1100
+RES_HEAD = 2080  # resistor end: 2 um contact and 0.08 um poly each side
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("nmos", False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("nmos", True),
+    "sky130_fd_pr__pfet_01v8": ("pmos", False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("pmos", True),
+    "sky130_fd_pr__res_high_po": ("res", False),
+}
+
+
+class PlanError(Exception):
+    pass
+
+
+# NETLIST
+
+@dataclass
+class Device:
+    name: str  # hierarchical, e.g. xamp.xm1a1
+    model: str
+    nets: list
+    w: int
+    l: int
+
+    @property
+    def kind(self):
+        return MODELS[self.model][0]
+
+    @property
+    def lvt(self):
+        return MODELS[self.model][1]
+
+
+def spice_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise PlanError(f"{path.name}: continuation with nothing before it")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        current = None
+        for line in spice_lines(path):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                subcircuits[current] = (words[2:], [])
+            elif head == ".ends":
+                current = None
+            elif current is not None:
+                subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def to_nm(value, what):
+    number = float(value)
+    nm = round(number * 1000)
+    if abs(nm - number * 1000) > 1e-6 or nm % GRID:
+        raise PlanError(f"{what} = {value} um is off the {GRID} nm grid")
+    return nm
+
+
+def flatten(subcircuits, name, nets, prefix, devices):
+    ports, body = subcircuits[name]
+    local = dict(zip(ports, nets))
+    for words in body:
+        instance = words[0].lower()
+        params = {}
+        positional = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+            else:
+                positional.append(word)
+        *pins, cell = positional
+        cell = cell.lower()
+        mapped = [local.get(pin, prefix + pin) for pin in pins]
+        if cell in subcircuits:
+            flatten(subcircuits, cell, mapped, f"{prefix}{instance}.", devices)
+            continue
+        if cell not in MODELS:
+            raise PlanError(f"{prefix}{instance}: {cell} cannot be drawn in the core")
+        if params.get("m", "1") not in ("1", "1.0"):
+            raise PlanError(f"{prefix}{instance}: m= is not drawn; use separate instances")
+        full = prefix + instance
+        devices[full] = Device(full, cell, mapped, to_nm(params["w"], f"{full} w"),
+                               to_nm(params["l"], f"{full} l"))
+
+
+def read_devices():
+    subcircuits = read_subcircuits(NETLISTS)
+    if TOP not in subcircuits:
+        raise PlanError(f"no subcircuit {TOP} in the block netlists")
+    ports = subcircuits[TOP][0]
+    if [port.upper() for port in ports] != PORTS:
+        raise PlanError(f"{TOP} ports are {' '.join(ports)}, the layout labels {' '.join(PORTS)}")
+    devices = {}
+    flatten(subcircuits, TOP, ports, "", devices)
+    for device in devices.values():
+        body = device.nets[-1] if device.kind != "res" else device.nets[2]
+        rail = "VIN" if device.kind == "pmos" else "VSS"
+        if body != rail:
+            raise PlanError(f"{device.name}: body on {body}, the layout ties it to {rail}")
+    return devices
+
+
+# PLAN CHECK
+
+@dataclass
+class Item:
+    device: Device
+    part: int  # 0 for a whole device
+    parts: int
+    dummy: bool
+
+
+def resolve(devices, name):
+    name = name.lower()
+    if name in devices:
+        return devices[name]
+    matches = [key for key in devices if key.split(".")[-1] == name]
+    if len(matches) > 1:
+        raise PlanError(f"plan name {name} is ambiguous: {', '.join(matches)}")
+    if not matches:
+        raise PlanError(f"{name} is in the placement plan but not in the netlist")
+    return devices[matches[0]]
+
+
+def check_plan(devices):
+    placed = {}
+    rows = []
+    for row_name, names in ROWS:
+        items = []
+        for name in names:
+            if name.startswith("dummy:"):
+                device = resolve(devices, name[6:])
+                items.append(Item(device, 0, PARTS.get(name[6:], 1), True))
+                continue
+            base, _, part = name.partition(".")
+            device = resolve(devices, base)
+            parts = PARTS.get(base, 1)
+            if parts > 1 and not part:
+                raise PlanError(f"{name} is split in {parts}; place {base}.1 to {base}.{parts}")
+            if part and not (part.isdigit() and 1 <= int(part) <= parts):
+                raise PlanError(f"{name}: {base} has parts 1 to {parts}")
+            index = int(part) if part else 0
+            key = (device.name, index)
+            if key in placed:
+                raise PlanError(f"{name} is placed twice (rows {placed[key]} and {row_name})")
+            placed[key] = row_name
+            items.append(Item(device, index, parts, False))
+        kinds = {item.device.kind for item in items}
+        if len(kinds) != 1:
+            raise PlanError(f"row {row_name} mixes {' and '.join(sorted(kinds))}")
+        rows.append((row_name, kinds.pop(), items))
+    missing = []
+    for device in devices.values():
+        base = device.name.split(".")[-1]
+        parts = PARTS.get(base, 1)
+        wanted = [(device.name, 0)] if parts == 1 else [(device.name, k) for k in range(1, parts + 1)]
+        missing += [f"{base}.{k}" if k else base for name, k in wanted if (name, k) not in placed]
+    if missing:
+        raise PlanError("in the netlist but not in the placement plan: " + ", ".join(missing))
+    for name in list(FINGERS) + list(PARTS):
+        resolve(devices, name)
+    return rows
+
+
+# DRAWING
+
+class Shapes:
+    """Boxes and pins of one row, with y from the row's base."""
+
+    def __init__(self):
+        self.boxes = []
+        self.pins = []
+        self.top = 0
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int  # where the stub starts
+
+
+def snap(value):
+    return value // GRID * GRID
+
+
+def spread(length, size, space):
+    """Offsets of equal cuts centred along a length."""
+    count = max((length + space) // (size + space), 0)
+    if count == 0:
+        return []
+    start = snap((length - count * size - (count - 1) * space) // 2)
+    return [start + k * (size + space) for k in range(count)]
+
+
+def rail_of(kind):
+    return "VIN" if kind == "pmos" else "VSS"
+
+
+def mos_fingers(item):
+    device = item.device
+    fingers = FINGERS.get(device.name.split(".")[-1], 1)
+    total = fingers * item.parts
+    finger_w = device.w // total
+    if finger_w * total != device.w or finger_w % GRID:
+        raise PlanError(f"{device.name}: w {device.w / 1000} um does not split into "
+                        f"{total} fingers on the {GRID} nm grid")
+    if finger_w < 420:
+        raise PlanError(f"{device.name}: fingers of {finger_w / 1000} um are under 0.42 um")
+    return fingers, finger_w
+
+
+def draw_mos(shapes, item, x0):
+    device = item.device
+    fingers, w = mos_fingers(item)
+    l = device.l
+    rail = rail_of(device.kind)
+    drain, gate, source = (rail, rail, rail) if item.dummy else device.nets[:3]
+    length = fingers * l + (fingers + 1) * 290
+    shapes.box(DIFF, x0, 0, x0 + length, w)
+    implant = PSDM if device.kind == "pmos" else NSDM
+    shapes.box(implant, x0 - 125, -125, x0 + length + 125, w + 125)
+    if device.lvt:
+        shapes.box(LVTN, x0 + 110, -180, x0 + length - 110, w + 180)
+
+    # source and drain strips
+    cuts = spread(w - 120, 170, 170)
+    li0, li1 = 60 + cuts[0] - 80, 60 + cuts[-1] + 170 + 80
+    mcons = spread(li1 - li0, 170, 190)
+    for strip in range(fingers + 1):
+        xc = x0 + strip * (l + 290) + 145
+        for offset in cuts:
+            shapes.box(LICON, xc - 85, 60 + offset, xc + 85, 230 + offset)
+        shapes.box(LI, xc - 85, li0, xc + 85, li1)
+        for offset in mcons:
+            shapes.box(MCON, xc - 85, li0 + offset, xc + 85, li0 + offset + 170)
+        shapes.pins.append(Pin(source if strip % 2 == 0 else drain, xc, li0 + mcons[0] - 60))
+
+    # gates, joined above the diffusion, contacted on the left
+    bar0, bar1 = w + 150, w + 480
+    for finger in range(fingers):
+        gx = x0 + 290 + finger * (l + 290)
+        shapes.box(POLY, gx, -130, gx + l, bar0)
+    xg = x0 + GATE_PAD
+    shapes.box(POLY, xg - 135, bar0, x0 + length - 290, bar1)
+    shapes.box(LICON, xg - 85, bar0 + 80, xg + 85, bar1 - 80)
+    shapes.box(LI, xg - 100, bar0, xg + 100, bar1)
+    shapes.box(MCON, xg - 85, bar0 + 80, xg + 85, bar1 - 80)
+    shapes.box(NPC, xg - 185, bar0 - 20, xg + 185, bar1 + 20)
+    shapes.pins.append(Pin(gate, xg, bar0 + 20))
+    return length, w
+
+
+def draw_taps(shapes, kind, height, x1):
+    """Tap strip above the gate bars, tied to the rail at both ends."""
+    t0, t1 = height + TAP_LOW, height + TAP_HIGH
+    shapes.box(TAP, 0, t0, x1, t1)
+    implant = NSDM if kind == "pmos" else PSDM
+    shapes.box(implant, -125, t0 - 125, x1 + 125, t1 + 125)
+    for offset in spread(x1 - 240, 170, 170):
+        shapes.box(LICON, 120 + offset, t0 + 140, 290 + offset, t1 - 140)
+    shapes.box(LI, 40, t0 + 140, x1 - 40, t1 - 140)
+    for xs in (300, x1 - 300):
+        shapes.box(MCON, xs - 85, t0 + 140, xs + 85, t1 - 140)
+        shapes.pins.append(Pin(rail_of(kind), xs, t0 + 80))
+    shapes.top = t1 + 125
+    if kind == "pmos":
+        shapes.box(NWELL, -180, -180, x1 + 180, t1 + 180)
+        shapes.top = t1 + 180
+
+
+def resistor_nets(item):
+    device = item.device
+    if item.dummy:
+        return ["VSS", "VSS"]
+    chain = [device.nets[0]]
+    chain += [f"{device.name}.segment{k}" for k in range(1, item.parts)]
+    chain.append(device.nets[1])
+    if item.parts == 1:
+        return chain
+    return chain[item.part - 1:item.part + 1]
+
+
+def draw_res(shapes, item, x0):
+    device = item.device
+    w, l = device.w, device.l // item.parts
+    if l * item.parts != device.l or l % GRID:
+        raise PlanError(f"{device.name}: l {device.l / 1000} um does not split into "
+                        f"{item.parts} segments on the {GRID} nm grid")
+    rows = spread(w - 500, 190, 520)
+    if not rows:
+        raise PlanError(f"{device.name}: w {w / 1000} um is too narrow for the end contacts")
+    length = l + 2 * RES_HEAD
+    shapes.box(POLY, x0, 0, x0 + length, w)
+    shapes.box(POLYRES, x0 + RES_HEAD, 0, x0 + RES_HEAD + l, w)
+    shapes.box(NPC, x0 - 95, -95, x0 + length + 95, w + 95)
+    shapes.box(PSDM, x0 - 110, -110, x0 + length + 110, w + 110)
+    # RPM is at least 1.27 um wide, more than 0.2 um around a narrow bar
+    margin = max(200, -(-(1270 - w) // (2 * GRID)) * GRID)
+    shapes.box(RPM, x0 - 200, -margin, x0 + length + 200, w + margin)
+    nets = resistor_nets(item)
+    for end, head in enumerate((x0, x0 + length - RES_HEAD - 80)):
+        for offset in rows:
+            shapes.box(LICON, head + 80, 250 + offset, head + 2080, 440 + offset)
+        shapes.box(LI, head, 0, head + 2160, w)
+        for cy in spread(w - 60, 170, 190):
+            for cx in spread(2100, 170, 190):
+                shapes.box(MCON, head + 30 + cx, 30 + cy, head + 200 + cx, 200 + cy)
+        shapes.box(MET1, head + 30, 30, head + 2130, w - 30)
+        shapes.pins.append(Pin(nets[end], head + 1080, w // 2))
+    return length, w
+
+
+def draw_row(kind, items):
+    shapes = Shapes()
+    x = ROW_LEFT
+    if kind == "res":
+        for item in items:
+            length, w = draw_res(shapes, item, x)
+            shapes.top = max(shapes.top, w + max(200, (1270 - w + 2 * GRID) // 2))
+            x += length + RES_GAP
+        shapes.right = x - RES_GAP
+        return shapes
+    height = 0
+    for item in items:
+        length, w = draw_mos(shapes, item, x)
+        height = max(height, w + 480)
+        x += length + ISLAND_GAP
+    shapes.right = x - ISLAND_GAP + 600
+    draw_taps(shapes, kind, height - 480, shapes.right)
+    return shapes
+
+
+# ROUTING
+# Every pin rises in metal1 to its net's metal2 track in the channel above
+# its row. A net in several channels gets a metal3 column through them.
+
+@dataclass
+class Channel:
+    pins: list
+    nets: dict = field(default_factory=dict)  # net -> [track, x0, x1]
+    tracks: int = 0
+    y0: int = 0
+
+    def track_y(self, track):
+        return self.y0 + 300 + TRACK_WIDTH // 2 + track * TRACK_PITCH
+
+    @property
+    def height(self):
+        return 600 + TRACK_WIDTH + max(self.tracks - 1, 0) * TRACK_PITCH
+
+
+def choose_columns(channels, width):
+    reach = {}
+    for index, channel in enumerate(channels):
+        for pin in channel.pins:
+            reach.setdefault(pin.net, []).append((index, pin.x))
+    columns = {}
+    taken = []
+    spans = {net: (min(i for i, _ in hits), max(i for i, _ in hits))
+             for net, hits in reach.items() if len({i for i, _ in hits}) > 1}
+    for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
+        low, high = spans[net]
+        xs = sorted(x for _, x in reach[net])
+        target = xs[len(xs) // 2]
+        candidates = sorted(range(COLUMN_PITCH // 2, width, COLUMN_PITCH // 2),
+                            key=lambda x: abs(x - target))
+        for x in candidates:
+            if all(abs(x - other) >= COLUMN_PITCH or high < lo or low > hi
+                   for other, lo, hi in taken):
+                break
+        else:
+            raise PlanError(f"no free column for {net}")
+        taken.append((x, low, high))
+        columns[net] = (x, low, high)
+    return columns
+
+
+def assign_tracks(channels, columns):
+    for index, channel in enumerate(channels):
+        spans = {}
+        for pin in channel.pins:
+            spans.setdefault(pin.net, []).append(pin.x)
+        for net, (x, low, high) in columns.items():
+            if net in spans:
+                spans[net].append(x)
+        ends = []
+        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+            x0, x1 = min(xs) - 250, max(xs) + 250
+            if x1 - x0 < 1000:
+                x0, x1 = x0 - (1000 - (x1 - x0)) // 2, x0 + 1000
+            for track, end in enumerate(ends):
+                if end + 200 <= x0:
+                    ends[track] = x1
+                    break
+            else:
+                track = len(ends)
+                ends.append(x1)
+            channel.nets[net] = [track, snap(x0), snap(x1)]
+        channel.tracks = len(ends)
+
+
+def build(devices):
+    rows = check_plan(devices)
+    canvas = db.Layout()
+    canvas.dbu = 0.001
+    top = canvas.create_cell(TOP)
+    regions = {}
+
+    def add(layer, box):
+        regions.setdefault(layer, db.Region()).insert(box)
+
+    drawn = [draw_row(kind, items) for _, kind, items in rows]
+    channels = [Channel(shapes.pins) for shapes in drawn]
+    width = max(shapes.right for shapes in drawn)
+    columns = choose_columns(channels, width)
+    assign_tracks(channels, columns)
+
+    # rows and channels from the bottom up
+    base = 0
+    for shapes, channel in zip(drawn, channels):
+        for layer, box in shapes.boxes:
+            add(layer, box.moved(0, base))
+        channel.y0 = base + shapes.top + 300
+        for pin in shapes.pins:
+            track = channel.nets[pin.net][0]
+            ty = channel.track_y(track)
+            add(MET1, db.Box(pin.x - 130, base + pin.y, pin.x + 130, ty + 160))
+            add(VIA1, db.Box(pin.x - 75, ty - 75, pin.x + 75, ty + 75))
+        for net, (track, x0, x1) in channel.nets.items():
+            ty = channel.track_y(track)
+            add(MET2, db.Box(x0, ty - TRACK_WIDTH // 2, x1, ty + TRACK_WIDTH // 2))
+        base = channel.y0 + channel.height + 500
+
+    # columns
+    for net, (x, low, high) in columns.items():
+        ys = [channels[i].track_y(channels[i].nets[net][0])
+              for i in range(low, high + 1) if net in channels[i].nets]
+        for ty in ys:
+            add(VIA2, db.Box(x - 100, ty - 100, x + 100, ty + 100))
+        add(MET3, db.Box(x - 200, min(ys) - 200, x + 200, max(ys) + 200))
+
+    # port labels on the first track of each port
+    for port in PORTS:
+        for channel in channels:
+            if port in channel.nets:
+                track, x0, x1 = channel.nets[port]
+                text = db.Text(port, db.Trans(db.Point(snap((x0 + x1) // 2), channel.track_y(track))))
+                top.shapes(canvas.layer(*MET2_LABEL)).insert(text)
+                break
+        else:
+            raise PlanError(f"port {port} has no wire in the layout")
+
+    # merge, and close implant and well gaps under their spacing rules
+    closing = {NWELL: 640, NSDM: 190, PSDM: 190, LVTN: 190, RPM: 420, NPC: 140}
+    for layer, region in regions.items():
+        region = region.merged()
+        if layer in closing:
+            region = region.sized(closing[layer]).sized(-closing[layer])
+        top.shapes(canvas.layer(*layer)).insert(region)
+    return canvas
+
+
+def main():
+    try:
+        devices = read_devices()
+        layout = build(devices)
+    except PlanError as error:
+        sys.exit(f"ldo_core layout: {error}")
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(devices)} devices")
+
+
+if __name__ == "__main__":
+    main()
