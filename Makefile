@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all signoff test tools clean gds
+.PHONY: all signoff test tools clean gds layout-png
 
 all: signoff
 
@@ -31,3 +31,9 @@ gds: build/gds/ldo_core.gds
 
 build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS)
 	$(PYTHON_EXE) layout/ldo_core.py
+
+# picture for the notes, committed
+KLAYOUT ?= klayout
+
+layout-png: build/gds/ldo_core.gds layout/plot_layout.py
+	$(KLAYOUT) -zz -r layout/plot_layout.py

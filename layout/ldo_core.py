@@ -1,5 +1,3 @@
-#!/usr/bin/env python3
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +14,8 @@ PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X"]
 # PLACEMENT PLAN
 # Rows from the bottom up. An item is an instance, one part of a split
 # instance ("xmsf.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
+# Every device of the netlists must be placed here, or the script stops.
+# xmcg sits between the sinks and the PMOS rows to keep X and GATE short.
 ROWS = [
     ("divider_dummy_low", ["dummy:xr1"]),
     ("divider_a1", ["xr3"]),
@@ -28,14 +28,15 @@ ROWS = [
     ("rcm", ["xrcma", "xrcmb"]),
     ("rcm_dummy_high", ["dummy:xrcma", "dummy:xrcma"]),
     ("mirror_resistor", ["xrsb"]),
-    ("cg_resistor_low", ["xry.1"]),
-    ("cg_resistor_high", ["xry.2"]),
+    ("cg_resistor_1", ["xry.1"]),
+    ("cg_resistor_2", ["xry.2"]),
+    ("cg_resistor_3", ["xry.3"]),
     ("pair_low", ["dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1"]),
     ("pair_high", ["dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1"]),
-    ("tail", ["xm0", "xm0r", "xmtd", "xmp1", "xmrd", "xmcgr"]),
-    ("sinks", ["xmsr", "xmbr", "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
+    ("sinks", ["xm0", "xm0r", "xmtd", "xmp1", "xmrd", "xmsr", "xmbr",
+               "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
     ("mirror", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
-                "xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2", "xmcg"]),
+                "xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2", "xmcgr", "xmcg"]),
     ("pmos_bias", ["xmrep", "xmtr", "xmp2", "xmp3",
                    "dummy:xm2a", "xm2a", "xm2b", "dummy:xm2a"]),
     ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3",
@@ -56,7 +57,7 @@ PARTS = {  # parallel islands of a MOS, or series segments of a resistor
     "xm4b": 2,
     "xm5a": 2,
     "xm5b": 2,
-    "xry": 2,
+    "xry": 3,
 }
 
 # LAYERS
@@ -158,7 +159,10 @@ def read_subcircuits(paths):
 
 
 def to_nm(value, what):
-    number = float(value)
+    try:
+        number = float(value)
+    except ValueError:
+        raise PlanError(f"{what} = {value} is not a plain number of um") from None
     nm = round(number * 1000)
     if abs(nm - number * 1000) > 1e-6 or nm % GRID:
         raise PlanError(f"{what} = {value} um is off the {GRID} nm grid")
@@ -203,10 +207,9 @@ def read_devices():
     devices = {}
     flatten(subcircuits, TOP, ports, "", devices)
     for device in devices.values():
-        body = device.nets[-1] if device.kind != "res" else device.nets[2]
-        rail = "VIN" if device.kind == "pmos" else "VSS"
-        if body != rail:
-            raise PlanError(f"{device.name}: body on {body}, the layout ties it to {rail}")
+        rail = rail_of(device.kind)
+        if device.nets[-1] != rail:
+            raise PlanError(f"{device.name}: body on {device.nets[-1]}, the layout ties it to {rail}")
     return devices
 
 
@@ -411,6 +414,7 @@ def draw_res(shapes, item, x0):
     # RPM is at least 1.27 um wide, more than 0.2 um around a narrow bar
     margin = max(200, -(-(1270 - w) // (2 * GRID)) * GRID)
     shapes.box(RPM, x0 - 200, -margin, x0 + length + 200, w + margin)
+    shapes.top = max(shapes.top, w + margin)
     nets = resistor_nets(item)
     for end, head in enumerate((x0, x0 + length - RES_HEAD - 80)):
         for offset in rows:
@@ -430,7 +434,6 @@ def draw_row(kind, items):
     if kind == "res":
         for item in items:
             length, w = draw_res(shapes, item, x)
-            shapes.top = max(shapes.top, w + max(200, (1270 - w + 2 * GRID) // 2))
             x += length + RES_GAP
         shapes.right = x - RES_GAP
         return shapes
@@ -490,7 +493,7 @@ def choose_columns(channels, width):
 
 
 def assign_tracks(channels, columns):
-    for index, channel in enumerate(channels):
+    for channel in channels:
         spans = {}
         for pin in channel.pins:
             spans.setdefault(pin.net, []).append(pin.x)
