@@ -15,7 +15,8 @@ PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X"]
 # Rows from the bottom up. An item is an instance, one part of a split
 # instance ("xmsf.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
 # Every device of the netlists must be placed here, or the script stops.
-# xmcg sits between the sinks and the PMOS rows to keep X and GATE short.
+# The common gates share a row with their sinks so that X stays in one channel,
+# and every PMOS on GATE sits in the two rows just above it.
 ROWS = [
     ("divider_dummy_low", ["dummy:xr1"]),
     ("divider_a1", ["xr3"]),
@@ -24,39 +25,61 @@ ROWS = [
     ("divider_b2", ["xr2"]),
     ("divider_a3", ["xr5"]),
     ("divider_dummy_high", ["dummy:xr1"]),
-    ("rcm_dummy_low", ["dummy:xrcma", "dummy:xrcma"]),
-    ("rcm", ["xrcma", "xrcmb"]),
-    ("rcm_dummy_high", ["dummy:xrcma", "dummy:xrcma"]),
-    ("mirror_resistor", ["xrsb"]),
+    ("rcm_1", ["xrcma.1", "xrcmb.1"]),
+    ("rcm_2", ["xrcmb.2", "xrcma.2"]),
+    ("rcm_dummy", ["dummy:xrcma", "dummy:xrcma"]),
+    ("mirror_resistor", ["xrsb", "xrrf.1"]),
+    ("filter_1", ["xrrf.2", "xrrf.3"]),
+    ("filter_2", ["xrrf.4", "xrrf.5"]),
     ("cg_resistor_1", ["xry.1"]),
     ("cg_resistor_2", ["xry.2"]),
     ("cg_resistor_3", ["xry.3"]),
-    ("pair_low", ["dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1"]),
-    ("pair_high", ["dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1"]),
-    ("sinks", ["xm0", "xm0r", "xmtd", "xmp1", "xmrd", "xmsr", "xmbr",
-               "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
-    ("mirror", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
-                "xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2", "xmcgr", "xmcg"]),
-    ("pmos_bias", ["xmrep", "xmtr", "xmp2", "xmp3",
-                   "dummy:xm2a", "xm2a", "xm2b", "dummy:xm2a"]),
+    ("pair_low", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
+                  "dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1",
+                  "xm0", "xm0r", "xm0t", "xmtd"]),
+    ("pair_high", ["xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2",
+                   "dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1",
+                   "xmp1", "xmpn", "xmcn"]),
+    ("common_gate", ["xmcgr", "xmcg", "xmcgb", "xmrd",
+                     "xmsr.1", "xmbr.1", "xmsr.2", "xmbr.2",
+                     "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
+    ("pmos_sources", ["xmtr", "xmrep", "xmlim", "xmcd",
+                      "xmca.1", "xmcb.1", "xmca.2", "xmcb.2",
+                      "xmpa.1", "xmpb.1", "xmpa.2", "xmpb.2", "xmpd"]),
     ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3",
                       "xm3b3", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
+    ("pmos_bias", ["xmp2", "xmp3", "dummy:xm2a", "xm2a", "xm2b", "dummy:xm2a"]),
 ]
 
 FINGERS = {  # gate fingers in one diffusion
     "xmtr": 8,
-    "xmcg": 8,
-    "xmsf": 2,
-    "xmbf": 2,
+    "xmlim": 2,
+    "xmcg": 10,
+    "xmcgb": 10,
+    "xmsr": 4,
+    "xmbr": 4,
+    "xmca": 4,
+    "xmcb": 4,
+    "xmpa": 4,
+    "xmpb": 4,
 }
 
 PARTS = {  # parallel islands of a MOS, or series segments of a resistor
+    "xmsr": 2,
+    "xmbr": 2,
     "xmsf": 2,
     "xmbf": 2,
     "xm4a": 2,
     "xm4b": 2,
     "xm5a": 2,
     "xm5b": 2,
+    "xmca": 2,
+    "xmcb": 2,
+    "xmpa": 2,
+    "xmpb": 2,
+    "xrcma": 2,
+    "xrcmb": 2,
+    "xrrf": 5,
     "xry": 3,
 }
 
@@ -93,6 +116,7 @@ GATE_PAD = -400  # gate contact, left of the diffusion
 TAP_LOW = 650  # tap strip above the tallest gate bar of a row
 TAP_HIGH = 1100
 RES_HEAD = 2080  # resistor end: 2 um contact and 0.08 um poly each side
+WIDE_BIN = 7000  # lower edge of the kit's widest MOS model bin
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": ("nmos", False),
@@ -323,6 +347,11 @@ def mos_fingers(item):
                         f"{total} fingers on the {GRID} nm grid")
     if finger_w < 420:
         raise PlanError(f"{device.name}: fingers of {finger_w / 1000} um are under 0.42 um")
+    # The load-tracking ratios were set with the wide devices in the widest model
+    # bin. Fingers below it change the mirror ratios and so the output at full load.
+    if device.w >= WIDE_BIN > finger_w:
+        raise PlanError(f"{device.name}: fingers of {finger_w / 1000} um leave the "
+                        f"{WIDE_BIN / 1000} um model bin of the {device.w / 1000} um device")
     return fingers, finger_w
 
 
@@ -397,7 +426,12 @@ def resistor_nets(item):
     return chain[item.part - 1:item.part + 1]
 
 
-def draw_res(shapes, item, x0):
+def rpm_margin(w):
+    # RPM is at least 1.27 um wide, more than 0.2 um around a narrow bar
+    return max(200, -(-(1270 - w) // (2 * GRID)) * GRID)
+
+
+def draw_res(shapes, item, x0, rpm_low, rpm_high):
     device = item.device
     w, l = device.w, device.l // item.parts
     if l * item.parts != device.l or l % GRID:
@@ -411,10 +445,8 @@ def draw_res(shapes, item, x0):
     shapes.box(POLYRES, x0 + RES_HEAD, 0, x0 + RES_HEAD + l, w)
     shapes.box(NPC, x0 - 95, -95, x0 + length + 95, w + 95)
     shapes.box(PSDM, x0 - 110, -110, x0 + length + 110, w + 110)
-    # RPM is at least 1.27 um wide, more than 0.2 um around a narrow bar
-    margin = max(200, -(-(1270 - w) // (2 * GRID)) * GRID)
-    shapes.box(RPM, x0 - 200, -margin, x0 + length + 200, w + margin)
-    shapes.top = max(shapes.top, w + margin)
+    shapes.box(RPM, x0 - 200, rpm_low, x0 + length + 200, rpm_high)
+    shapes.top = max(shapes.top, rpm_high)
     nets = resistor_nets(item)
     for end, head in enumerate((x0, x0 + length - RES_HEAD - 80)):
         for offset in rows:
@@ -432,8 +464,12 @@ def draw_row(kind, items):
     shapes = Shapes()
     x = ROW_LEFT
     if kind == "res":
+        # One RPM height for the whole row. Bars of two widths would otherwise
+        # leave a neck under the RPM width rule where the gap between them is filled.
+        rpm_low = min(-rpm_margin(item.device.w) for item in items)
+        rpm_high = max(item.device.w + rpm_margin(item.device.w) for item in items)
         for item in items:
-            length, w = draw_res(shapes, item, x)
+            length, w = draw_res(shapes, item, x, rpm_low, rpm_high)
             x += length + RES_GAP
         shapes.right = x - RES_GAP
         return shapes
