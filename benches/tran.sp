@@ -13,7 +13,7 @@ xdut vin vout vref en 0 ldo
 * load starts with EN, 1 us edges
 iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 14u 0.1m 15u 1m 24u 1m 25u 10m)
 
-.save v(vout) v(vin) v(xdut.xreg.xdrive.xcore.xamp.d1a) v(xdut.xreg.xdrive.xcore.xamp.tail)
+.save v(vout) v(vin)
 .tran 10n 34u
 .control
 run
@@ -27,11 +27,8 @@ print vout_v
 let vout_v = v_full
 print vout_v
 
-* record only: load shift and the pair's Vds at full load
-meas tran drain_full avg v(xdut.xreg.xdrive.xcore.xamp.d1a) from=32u to=34u
-meas tran tail_full avg v(xdut.xreg.xdrive.xcore.xamp.tail) from=32u to=34u
+* record only: load shift
 let load_shift_mv = 1000*(v_full - v_light)
-let pair_vds_v = drain_full - tail_full
-print load_shift_mv pair_vds_v
+print load_shift_mv
 .endc
 .end
