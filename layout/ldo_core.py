@@ -43,25 +43,28 @@ ROWS = [
     ("common_gate", ["xmcgr", "xmcg", "xmcgb", "xmrd",
                      "xmsr.1", "xmbr.1", "xmsr.2", "xmbr.2",
                      "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
-    ("pmos_sources", ["xmtr", "xmrep", "xmlim", "xmcd",
+    ("pmos_sources", ["xmtr", "xmrep", "xmlim", "xmp2", "xmp3", "xmcd",
                       "xmca.1", "xmcb.1", "xmca.2", "xmcb.2",
                       "xmpa.1", "xmpb.1", "xmpa.2", "xmpb.2", "xmpd"]),
-    ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3",
-                      "xm3b3", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
-    ("pmos_bias", ["xmp2", "xmp3", "dummy:xm2a", "xm2a", "xm2b", "dummy:xm2a"]),
+    ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3", "xm3b3",
+                      "xm2a", "xm2b", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
 ]
 
+# Wide devices take the widest fingers their row allows. The load-tracking
+# balance, and with it the rejection, moves with the finger width inside the
+# 7 um model bin. PMOS fingers stay under 14.3 um so that every p-diffusion is
+# within 15 um of the n-tap above it (LU.3).
 FINGERS = {  # gate fingers in one diffusion
-    "xmtr": 8,
+    "xmtr": 5,
     "xmlim": 2,
     "xmcg": 10,
     "xmcgb": 10,
     "xmsr": 4,
     "xmbr": 4,
-    "xmca": 4,
-    "xmcb": 4,
-    "xmpa": 4,
-    "xmpb": 4,
+    "xmca": 3,
+    "xmcb": 3,
+    "xmpa": 3,
+    "xmpb": 3,
 }
 
 PARTS = {  # parallel islands of a MOS, or series segments of a resistor
