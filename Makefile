@@ -1,23 +1,32 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
+CORE_CONFIG := signoff/ldo_core.toml
 
 .PHONY: all signoff test tools clean gds layout-png
 
 all: signoff
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# both sign-offs run even when the first fails
+signoff: gds
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
-# what CI runs: the whole sign-off, then the list of open items
-test: tools
+# what CI runs: both sign-offs on the built core, then the list of open items
+test: tools gds
 	$(SIGNOFF) validate $(CONFIG)
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) validate $(CORE_CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 tools:
 	@for tool in $(SIGNOFF) ngspice; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing tool: klayout.db in $(PYTHON_EXE)"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
 clean:
