@@ -66,7 +66,7 @@ The plan was reviewed before any design work, against the specification, by read
      - Long pfet_01v8 loads at ss_cold push the lvt pair into triode.
      - blocker
      - pfet_01v8_lvt loads and second stage.
-     - ``tran`` prints pair_vds_v at 10 mA: 0.44 V at ss_cold, 1.75 V.
+     - ``tran`` printed pair_vds_v at 10 mA on the schematic: 0.44 V at ss_cold, 1.75 V. The record was dropped from the bench once ldo_core was drawn.
    * - R12
      - Where the loop holds the gate, a capacitor to VIN loads the amplifier more than it helps.
      - serious

@@ -2,7 +2,7 @@
 
 cosrail-ldo is a capacitor-less low-dropout regulator for SKY130. It is a hard macro that makes 1.5 V at up to 10 mA from the 1.8 V rail of a microcontroller, for its clock and analog domain. The load is an on-chip 20 pF MIM capacitor, and the 0.9 V reference comes from outside the macro. Supply rejection is the main figure, and the design places a capacitor from the pass gate to VIN (gate-node cancellation), whose rejection is measured with and without it.
 
-The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. Nothing is drawn yet, so every figure below is from the schematic.
+The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core) is drawn by a klayout.db script and every bench now runs on its extracted netlist, but the figures below are from the schematic, taken before it was drawn.
 
 ## Block diagram
 
@@ -70,7 +70,7 @@ apt-get update && apt-get install -y make
 make tools
 ```
 
-Then `make` runs the whole sign-off (under a minute at 8 cores), and `make test`, which CI runs through `.ci/run`, validates the configuration, runs the sign-off and prints `signoff/pending`. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, builds the GDS, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when either run fails. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
@@ -81,5 +81,5 @@ Then `make` runs the whole sign-off (under a minute at 8 cores), and `make test`
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
 | `benches/iq.sp` | ignd_ua |
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
-| `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv, pair_vds_v |
+| `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
