@@ -3,7 +3,8 @@
 * about 3 pF: smaller lifts the 10 mA margin, larger the 0.1 mA one and the undershoot
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
-* Cff, VIN into the same node; about 1.7 pF to null the pass gds at the gate
-* set at ff_hot, the worst corner for rejection; 32 um cost 2 to 3 degrees at ss_cold 0.3 mA
-xcff VIN X sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Cff, VIN into the same node, about 1.1 pF
+* Set on the extracted core. The 13/16 source ratio in ldo_comp already cancels most of the
+* pass gds, and 1.7 pF left 45 degrees at ss_cold, 0.1 mA.
+xcff VIN X sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 .ends ldo_ccap
