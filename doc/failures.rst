@@ -128,13 +128,21 @@ An 8 pF ldo_psrcap gave the best rejection at 5 MHz, but the undershoot of the 0
 
 A comparator that pulls the gate down once FB is 45 mV low was also tried. It turned on about 40 ns into the step, after the output had already fallen, and changed the undershoot by 3 mV, so it was dropped. Within those 40 ns only Cc into the common gate moves the gate, and a larger Cc costs margin at every load (down to 38 degrees at ss_cold, 0.3 mA with a 45 um Cc).
 
+Rejection lost on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn core read 6 to 9 dB less rejection at 1 MHz than the schematic (28.4 dB against 33.5 dB at ff_hot, 1.8 V). The tracking sinks and PMOS sources were single wide instances in the schematic and 8 to 12 um fingers in the layout, while their diodes were 4 um wide, so the mirror ratios moved with the finger width inside the kit's widest model bin. The rejection follows that ratio closely, because the difference between the sources and the sinks is a conductance from GATE to VIN of (sources - sinks) times the replica gm. With the schematic's 72 um sources swept from 60 to 78 um, the rejection at ff_hot went from 39.6 to 22.9 dB. The sinks and sources are now 4/1 units, the size of their diodes, so the ratio is a count of identical devices in the schematic and in the layout alike. Sixteen source units against sixteen sinks gave 24.8 dB at ff_hot, thirteen give 38.7 dB on the schematic and 34.9 dB on the extracted core with Cff at 1.1 pF. Ten units starve the second stage at ff_hot, 10 mA (VOUT 1.573 V), and eleven already lift it by 7 mV.
+
 Load shift
 ~~~~~~~~~~
 
-The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, against the project's 8 mV. Most of it is a light-load offset. At 0.1 mA the gate sits 0.3 to 0.6 V above BAL, so the two second-stage halves run at different Vsd, and A1 near 1 does not suppress the current difference. Three changes were tried:
+The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, against the project's 8 mV. Most of it is a light-load offset. At 0.1 mA the gate sits 0.3 to 0.6 V above BAL, so the two second-stage halves run at different Vsd, and A1 near 1 does not suppress the current difference. We tried these changes, on the schematic:
 
 - RCM from 27 to 47 um raised A1 and narrowed the spread, but the systematic part stays.
 - The mirror resistor from 60 to 25 um lowered BAL at 10 mA, which helped the heavy-load end only.
-- PMOS cascodes on the second stage would equalise the Vsd, but at ff_hot, 0.1 mA the gate-side half has only about 0.56 V to VIN, which two devices in saturation do not fit.
+- PMOS cascodes on the second stage were not tried: they would equalise the Vsd, but at ff_hot, 0.1 mA the gate-side half has only about 0.56 V to VIN, which two devices in saturation do not fit.
+- The second stage at W/L 4 (16/4) for more headroom, with RCM at 47 or 37 um: the shift grew to -11.5 and -14.4 mV at ff_hot, and the 0.1 mA margin fell to 34 and 41 degrees.
+- The mirror resistor at 18 or 35 um: -10.5 and -9.8 mV at ff_hot.
+- The mirror's lower devices at 12/2 instead of 6/1: the light-load output at ff_hot rose by 3 mV.
 
 The row stays in the pending list with its figures.

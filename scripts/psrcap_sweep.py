@@ -15,6 +15,8 @@ SPOT_MHZ = (1, 2, 5)
 CURVE_TABLE_HZ = (1e5, 3e5, 1e6, 2e6, 5e6, 1e7, 3e7)
 SUPPLY_V = 1.8
 CORNER = "tt"
+# the undershoot binds at the fast, hot corner with high passives, which the sign-off keeps
+UNDERSHOOT_CORNERS = ("tt", "ff_hot_rchigh")
 
 INSTANCE = re.compile(r"^(?P<name>x\S+)\s+(?P<nodes>\S+\s+\S+)\s+(?P<model>\S+)(?P<params>.*)$", re.IGNORECASE)
 
@@ -223,8 +225,8 @@ class Sweep:
         tasks = []
         for point in points:
             if "worst_db" not in point:
-                tasks += [(point, "psr", f"vdd={SUPPLY_V:g}"), (point, "loop", f"iload={loads}"),
-                          (point, "loadstep", None)]
+                tasks += [(point, "psr", f"vdd={SUPPLY_V:g}", CORNER), (point, "loop", f"iload={loads}", CORNER)]
+                tasks += [(point, "loadstep", None, corner) for corner in UNDERSHOOT_CORNERS]
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(lambda task: self.simulate(*task), tasks))
         if self.mim is None:
@@ -233,10 +235,11 @@ class Sweep:
             print(f"{point['label']}: worst {point['worst_db']:.2f} dB, undershoot {point['undershoot_mv']:.0f} mV, "
                   + ", ".join(f"pm {point['pm'][load]:.1f} deg at {load:g} A" for load in self.loads), flush=True)
 
-    def simulate(self, point, bench, at):
-        out = point["folder"] / bench
-        figures, _ = sr.simulate(point["config"], [bench], out.relative_to(sr.ROOT), CORNER, at=at,
-                                 log=point["folder"] / f"{bench}.log")
+    def simulate(self, point, bench, at, corner):
+        name = bench if corner == CORNER else f"{bench}_{corner}"
+        out = point["folder"] / name
+        figures, _ = sr.simulate(point["config"], [bench], out.relative_to(sr.ROOT), corner, at=at,
+                                 log=point["folder"] / f"{name}.log")
         self.kinds |= sr.netlists(out.relative_to(sr.ROOT))
         lines = {where: values for (name, where, mismatch), values in figures.items()
                  if name == bench and not mismatch}
@@ -253,7 +256,9 @@ class Sweep:
             raise sr.RecordError(f"{point['label']}: expected one line of {bench} figures, found {len(lines)}")
         values = next(iter(lines.values()))
         if bench == "loadstep":
-            point["undershoot_mv"] = values["undershoot_mv"][0]
+            point.setdefault("undershoot", {})[corner] = values["undershoot_mv"][0]
+            if len(point["undershoot"]) == len(UNDERSHOOT_CORNERS):
+                point["undershoot_mv"] = max(point["undershoot"].values())
             return
 
         curves = list(out.glob("spec/psr/*/psr_curves.txt"))
@@ -281,7 +286,7 @@ def table(points, sweep, best, present):
                      f"{sweep.mim.pf(point['cff']):.2f}", size_text(point["cff"]),
                      f"{point['worst_db']:.2f}", *(f"{point['db'][freq]:.2f}" for freq in SPOT_MHZ),
                      *(f"{point['pm'][load]:.1f}" for load in sweep.loads),
-                     f"{point['undershoot_mv']:.0f}", status])
+                     " / ".join(f"{point['undershoot'][corner]:.0f}" for corner in UNDERSHOOT_CORNERS), status])
     return rows
 
 
@@ -297,7 +302,7 @@ def choice_text(name, chosen, key, present_size, mim):
 def point_text(point, mim):
     return (f"ldo_psrcap at {mim.pf(point['psrcap']):.2f} pF with Cff at {mim.pf(point['cff']):.2f} pF, "
             f"{point['worst_db']:.2f} dB worst from 1 to 5 MHz, {min(point['pm'].values()):.1f} degrees of "
-            f"least margin and {point['undershoot_mv']:.0f} mV of undershoot")
+            f"least margin and {point['undershoot_mv']:.0f} mV of undershoot at worst")
 
 
 def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap, plot):
@@ -305,14 +310,15 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
     loads = ", ".join(f"{load * 1e3:g}" for load in sweep.loads) + " mA"
     header = ["psrcap (pF)", "xc1 (um)", "Cff (pF)", "xcff (um)", "worst 1-5 MHz (dB)",
               *(f"{freq} MHz (dB)" for freq in SPOT_MHZ),
-              *(f"PM {load * 1e3:g} mA (deg)" for load in sweep.loads), "undershoot (mV)", "status"]
+              *(f"PM {load * 1e3:g} mA (deg)" for load in sweep.loads), f"undershoot {' / '.join(UNDERSHOOT_CORNERS)} (mV)", "status"]
     text = "Gate capacitor and Cff sweep\n============================\n\n"
     text += sr.generated_note("make sweep", "scripts/psrcap_sweep.py")
     text += (
         "ldo_psrcap (xc1) and Cff (xcff in ldo_ccap) are resized in copies of their blocks, and every other "
         f"block is the project's. Each point runs three benches at tt, {sr.netlist_text(sweep.kinds)}: "
         f"the psr bench at {SUPPLY_V:g} V and 10 mA, the loop bench with its ideal current-sink load at "
-        f"{loads}, and the loadstep bench (0.1 to 10 mA in 1 us). The rejection is the macro's. Its worst "
+        f"{loads}, and the loadstep bench (0.1 to 10 mA in 1 us), also at {UNDERSHOOT_CORNERS[1]}, the corner where "
+        "the undershoot comes closest to its limit. The rejection is the macro's. Its worst "
         "case over 1 to 5 MHz is taken from the bench's curve, with the band ends interpolated in log "
         "frequency.\n\n"
         "The values in pF follow from w and l through the kit's cap_mim_m3_1 model at tt, as signoff "
@@ -320,7 +326,7 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
         f"dw = {mim.dw_um:.3g} um (sw_cap_mim_dw). A resized capacitor keeps its aspect ratio.\n\n"
         "We keep the point with the highest worst-case rejection over 1 to 5 MHz among those whose phase "
         f"margin is {sweep.margin_deg:g} degrees or more at every load of the stability row ({loads}) and "
-        f"whose undershoot is within the {sweep.undershoot_mv:g} mV limit. The present blocks have xc1 at "
+        f"whose undershoot is within the {sweep.undershoot_mv:g} mV limit at both corners. The present blocks have xc1 at "
         f"{size_text(sweep.psrcap)} um ({mim.pf(sweep.psrcap):.2f} pF) and xcff at {size_text(sweep.cff)} um "
         f"({mim.pf(sweep.cff):.2f} pF).\n\n")
 
