@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp and ldo_divider, 60 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks. The core is about 76.7 um by 122.3 um (9378 um2 by signoff's area figure).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp and ldo_divider, 114 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks. The core is about 100.9 um wide and 107.7 um tall (10863 um2 by signoff's area figure).
 
 .. image:: ldo_core_layout.png
 
@@ -13,6 +13,7 @@ How it is drawn
 ``layout/ldo_core.py`` writes ``build/gds/ldo_core.gds`` with klayout.db. It reads ``blocks/ldo_core.sp`` and the three leaf netlists, flattens ldo_core and takes the model, nets, W and L of every instance from them. The script holds only the placement plan, so a change of size needs no edit of the script.
 
 - MOS devices are drawn as diffusion islands in rows. The gate fingers of an island are joined by a poly bar above the diffusion and contacted at its left end. Every source and drain strip carries a full column of contacts.
+- Unit devices of one size and gate net can share one island, a finger each. Neighbours then share a source or drain strip, and the script orients each unit so that the shared strip carries a net of both.
 - Each MOS row has a tap strip above its gate bars, a p-tap for NMOS rows and an n-tap inside the well for PMOS rows, tied to VSS or VIN at both ends. nfet bodies are thus on VSS and pfet bodies on VIN.
 - res_high_po units are horizontal bars with the kit's end structure, taken from the Magic device generator: two 0.19 um by 2 um contacts per end on a 1.41 um bar (one on a 0.69 um bar), NPC, PSDM and RPM around the bar, and the poly-resistor marker over exactly l, so Magic extracts the netlist's length.
 - All bars of a resistor row share one RPM height. Bars of 0.69 um and 1.41 um can then sit in one row, and the filled gap between their RPM boxes is never narrower than the RPM width rule.
@@ -25,9 +26,10 @@ Wide devices are split into fingers in one diffusion or into separate islands, a
 Device                                  Drawn as
 ======================================  ==========================================
 xmtr                                    five fingers of 12.8 um
-xmpa, xmpb, xmca, xmcb                  two islands, each of three 12 um fingers
+xmca, xmcb                              two islands, each of two 13 um fingers
 xmcg, xmcgb                             ten fingers of 8 um
-xmsr, xmbr                              two islands, each of four 8 um fingers
+xmsr1 to xmsr16, xmbr1 to xmbr16        two shared islands of 16 fingers of 4 um
+xmpa1 to xmpa13, xmpb1 to xmpb13        two shared islands of 13 fingers of 4 um
 xmlim                                   two fingers of 8 um
 xmsf, xmbf, xm4a, xm4b, xm5a, xm5b      two islands of half the width
 xry                                     three bars of 50 um
@@ -40,9 +42,9 @@ netgen merges parallel devices and series resistors before it compares sizes, so
 Finger width
 ------------
 
-The kit's MOS models change bin at 7 um of width, and every wide device of the schematic lies in that widest bin. The script stops when a finger of such a device would fall below 7 um. Inside the bin the finger width still matters, because the load-tracking balance set by xmtr, the matched PMOS sources and the sinks moves with it, and the rejection at 1 MHz follows that balance. The fingers are therefore as wide as their rows allow. PMOS fingers stay under 14.3 um, because the row's only n-tap lies above the gates and LU.3 asks for every p-diffusion to be within 15 um of an n-tap. The halves of xmsf, xmbf and the cascode mirror fall in a narrower bin than the whole devices, which moved the tran outputs by 0.3 mV or less at tt, measured with a copy of the script that leaves them whole.
+The kit's MOS models change bin at 7 um of width, and every wide device of the schematic lies in that widest bin. The script stops when a finger of such a device would fall below 7 um. Inside the bin the finger width still matters, because the load-tracking balance set by xmtr moves with it, and the rejection at 1 MHz follows that balance. The fingers are therefore as wide as their rows allow. PMOS fingers stay under 14.3 um, because the row's only n-tap lies above the gates and LU.3 asks for every p-diffusion to be within 15 um of an n-tap. The halves of xmsf, xmbf and the cascode mirror fall in a narrower bin than the whole devices, which moved the tran outputs by 0.3 mV or less at tt, measured with a copy of the script that leaves them whole.
 
-``signoff sim signoff/ldo.toml psr --corner ff_hot`` gives 28.4 dB at 1.8 V with the fingers above. With 8 um fingers on xmtr and 9 um fingers on the PMOS sources and cascodes, as first drawn for this netlist, the same run gave 25.96 dB, and with ``--schematic`` it gives 33.5 dB. Fingers of 16 and 18 um gave 30.4 dB, but they need a second n-tap below the PMOS row.
+The load-tracking sinks and the matched PMOS sources are separate 4/1 instances in the netlist, each the size of its diode (xmrd for the sinks, xmpd for the sources). The mirror ratios are then counts of identical devices, 16 sinks and 13 sources a side against one diode, and hold in every model bin. The ratio, and with it the rejection at 1 MHz, holds only while every unit has the width of its diode, so each unit is drawn as one 4 um finger. The 7 um rule does not apply to them, because each one is a 4 um instance. On the earlier netlist, where the sinks and sources were single wide devices, wider fingers on xmtr, the sources and the cascodes moved the rejection at ff_hot, 1.8 V, from 25.96 dB to 28.4 dB, against 33.5 dB on the schematic.
 
 Placement
 ---------
@@ -52,38 +54,44 @@ Rows from the bottom of the core:
 ==============================  ==============================================================
 Row                             Content
 ==============================  ==============================================================
-divider (7 rows)                dummy, xr3, xr1, xr4, xr2, xr5, dummy (A B A B A)
-RCM (3 rows)                    xrcma.1 beside xrcmb.1, xrcmb.2 beside xrcma.2, two dummies
-filter (3 rows)                 xrsb beside xrrf.1, then xrrf.2 to xrrf.5 two to a row
-common-gate resistor (3 rows)   xry in three bars
+common-gate resistor (3 rows)   xry.1 to xry.3, each beside one of xrrf.1 to xrrf.3
+filter                          xrrf.4 beside xrrf.5
+divider (7 rows)                dummy, xr3, xr1, xr4, xr2, xr5, dummy (A B A B A), with the RCM
+                                column beside them: dummy, xrcma.1, xrcmb.1, xrcmb.2, xrcma.2,
+                                dummy (A B B A), and xrsb beside the upper divider dummy
 pair, lower                     xm4a and xm4b halves interleaved, dummy, xm1b3, xm1a3, xm1a4,
                                 xm1b4, dummy (BAAB), xm0, xm0r, xm0t, xmtd
 pair, upper                     xm5a and xm5b halves interleaved, dummy, xm1a1, xm1b1, xm1b2,
                                 xm1a2, dummy (ABBA), xmp1, xmpn, xmcn
-common gate                     xmcgr, xmcg beside xmcgb, xmrd, xmsr and xmbr halves
-                                interleaved, xmsf and xmbf halves interleaved
-PMOS sources                    xmtr, xmrep, xmlim, xmp2, xmp3, xmcd, xmca and xmcb halves
-                                interleaved, xmpa and xmpb halves interleaved, xmpd
+common gate                     xmcgr, xmcgb beside xmcg, eight sinks a side (AABBBBAA twice),
+                                xmrd, eight sinks a side (AABBBBAA twice), xmsf and xmbf halves
+                                interleaved
+PMOS sources                    xmtr, xmrep, xmlim, xmca and xmcb halves interleaved, xmcd,
+                                seven A and six B sources, xmpd, six A and seven B sources,
+                                xmp2, xmp3
 second stage                    dummy, xm3a1 to xm3b3 interleaved ABAB, xm2a, xm2b, xm3a4 to
                                 xm3b5 interleaved ABAB, dummy
 ==============================  ==============================================================
 
-The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The two RCM resistors are crossed over two rows, and the divider's upper dummy lies below them. The first-stage loads xm2a and xm2b have the size of a second-stage unit, so they sit in the middle of that array and need no dummies of their own. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
+The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The RCM resistors stand in a column of single bars beside the divider, in the order A B B A between two dummies. Every row of 1.41 um bars is then about as wide as the MOS rows, and the rows of 0.69 um bars carry the common-gate resistor and the filter side by side. The first-stage loads xm2a and xm2b have the size of a second-stage unit, so they sit in the middle of that array and need no dummies of their own. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
 
-Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd by the sinks, xmcd by the cascodes, xmpd by the PMOS sources, xmtd by xm0t, and xmp2 by xmp3 and xmlim. The tail devices share the lower pair row with the pair.
+The tracking units share diffusion. Two units on one drain strip belong to the same side, so each island pairs its units around the drain strips. The sinks form A B B A in pairs on both sides of xmrd, so their X and BAL halves have a common centroid and sit side by side in the row. Thirteen sources a side cannot form a common centroid in one row, so the pairs alternate with a lone unit at each end of the array. The centroids of the two sides then lie 0.37 um apart, along an array of 37 um. Sharing the strips makes both arrays little more than half as long as with one island per unit.
 
-X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row and the two PMOS rows. In the extracted netlist GATE has 87.1 fF of wiring capacitance, of which 20.9 fF is to VIN and 10.5 fF to X, and X has 41.3 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net).
+Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes, xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
+
+X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row and the two PMOS rows. In the extracted netlist GATE has 79.3 fF of wiring capacitance, of which 17.8 fF is to VIN and 9.4 fF to X, and X has 45.0 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With one island per unit in two long rows, as the units were first drawn, the same sums were 79.5 fF and 72.7 fF.
 
 Changing the netlist
 --------------------
 
-Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp or ldo_divider must also be added to ``ROWS`` in the script, by its instance name, and to ``FINGERS`` or ``PARTS`` if it is to be split. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
+Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp or ldo_divider must also be added to ``ROWS`` in the script, by its instance name, and to ``FINGERS`` or ``PARTS`` if it is to be split. A list of names inside a row is one shared island, and ``interleave`` writes such a list from a pattern of A and B. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
 
 - a width does not split into its fingers on the 5 nm grid, or a finger would be under 0.42 um
 - a device of 7 um or more would get fingers under 7 um
 - an instance carries m
 - a body is not on the rail that the layout ties it to
 - a resistor is too narrow for its end contacts
+- units of a shared island differ in model, size or gate net, are split or dummies, or two neighbours have no source or drain net in common
 
 LU.3 is not checked by the script. DRC finds a PMOS finger that is too tall for its row's tap.
 
@@ -102,15 +110,15 @@ The GDS is never committed. ``signoff/ldo_core.toml`` (kind analog) includes the
 Results
 -------
 
-From ``signoff run -j 3 signoff/ldo_core.toml`` on the layout of this commit, which took 9.7 s:
+From ``signoff run -j 3 signoff/ldo_core.toml`` on the layout of this commit, which took 9.3 s:
 
 =====================  ==========================================================  ========
 Check                  Result                                                      Status
 =====================  ==========================================================  ========
 DRC                    no errors in the kit's KLayout deck or in Magic's full      pass
                        rules (antenna and density rules are not run)
-LVS                    60 devices and 7 ports match                                pass
-pex                    857.7 fF of wiring, capacitance only                        pass
+LVS                    114 devices and 7 ports match                               pass
+pex                    948.9 fF of wiring, capacitance only                        pass
 core_regulation        met at every corner, see below                              pass
 planted fault          dummy_gate_on_signal caught by LVS                          pass
 =====================  ==========================================================  ========
@@ -118,9 +126,9 @@ planted fault          dummy_gate_on_signal caught by LVS                       
 =======  ===================================  ================  ==================================
 Corner   Output at 0.1, 1 and 10 mA           load_shift_mv     core_regulation (1.475 to 1.525 V)
 =======  ===================================  ================  ==================================
-tt       1.5055, 1.5024, 1.4961 V             -9.4              met
-ss_cold  1.5012, 1.4995, 1.4946 V             -6.6              met
-ff_hot   1.5108, 1.5072, 1.4989 V             -11.9             met
+tt       1.5056, 1.5027, 1.4984 V             -7.2              met
+ss_cold  1.5012, 1.4993, 1.4963 V             -4.9              met
+ff_hot   1.5110, 1.5078, 1.5014 V             -9.6              met
 =======  ===================================  ================  ==================================
 
 The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS dummy with the gate net of the device it copies. LVS then finds extra lvt devices on FB and D1A.
@@ -128,19 +136,30 @@ The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS d
 The regulator on the extracted core
 -----------------------------------
 
-These figures come from ``signoff sim -j 3 signoff/ldo.toml BENCH --corner tt``, and from the same command with ``--schematic``:
+These figures come from ``signoff sim signoff/ldo.toml BENCH --corner tt -j 3``, and from the same command with ``--schematic``:
 
 ===========================================  ========================  ========================
 Figure at tt                                 Schematic                 Extracted core
 ===========================================  ========================  ========================
-tran vout_v at 0.1, 1 and 10 mA              1.5059, 1.5028, 1.4976 V  1.5055, 1.5024, 1.4961 V
-tran load_shift_mv                           -8.4                      -9.4
-loop pm_deg at 0.1, 0.3, 1, 3 and 10 mA      50.4, 55.6, 55.4, 55.0,   48.2, 55.0, 58.0, 56.4,
-                                             59.4                      59.0
-psr psr_1meg_db at 1.8 and 1.95 V            38.3, 44.2                32.2, 42.2
+tran vout_v at 0.1, 1 and 10 mA              1.5061, 1.5031, 1.4985 V  1.5056, 1.5027, 1.4984 V
+tran load_shift_mv                           -7.6                      -7.2
+loop pm_deg at 0.1, 0.3, 1, 3 and 10 mA      52.3, 56.2, 55.2, 54.6,   50.5, 56.2, 58.3, 56.6,
+                                             58.4                      58.1
+psr psr_1meg_db at 1.8 and 1.95 V            39.5, 42.8                39.2, 42.8
 ===========================================  ========================  ========================
 
-The whole ``signoff run signoff/ldo.toml`` was not run while drawing. Each of its benches was run with ``signoff sim -j 3`` at each corner on the extracted core, and no locked row was missed apart from load_shift and the stretch rows listed in ``signoff/pending`` (model_psr has no bench yet). The closest rows are the 0.1 mA phase margin at ff_hot (46.7 degrees against 45) and the 1 MHz rejection at ff_hot, 1.8 V (28.4 dB against 25). Of the 2.2 degrees that the 0.1 mA margin loses at tt, about 0.5 degrees is wiring capacitance and 0.6 degrees the extra resistor heads, measured on copies of the extracted netlist without its wiring capacitors and of the script with unsplit resistors.
+At the corners that are closest to their limits, the extracted core gives these figures:
+
+===========================================  ==========================================
+Figure                                       Extracted core
+===========================================  ==========================================
+psr psr_1meg_db at ff_hot, 1.8 and 1.95 V    35.0, 37.8
+loop pm_deg at ss_cold, 0.1 to 10 mA         48.7, 48.8, 51.8, 52.9, 56.0
+===========================================  ==========================================
+
+With one island per unit in two long rows, as the units were first drawn, the same runs gave 34.9 and 37.6 dB, and 48.5, 49.4, 52.1, 52.7 and 55.8 degrees. The difference of 0.6 degrees at 0.3 mA comes from the wiring. With every wiring capacitor removed from both extracted netlists, ngspice on copies of the loop decks of that run gives margins within 0.3 degrees of each other for the two layouts.
+
+The whole ``signoff run signoff/ldo.toml`` was not run. Each of its ten benches was run with ``signoff sim signoff/ldo.toml BENCH -j 3`` at every corner on the extracted core of this commit, and no locked row was missed apart from load_shift (-11.6 mV at ff_hot_rchigh, -9.6 mV at ff_hot) and the stretch row psr_gain_2m, both listed in ``signoff/pending``. model_psr has no bench yet. The closest rows are vout (1.5247 V against 1.525 V in the mismatch samples of the dc bench at ff_hot, 1.95 V), the 0.1 mA phase margin at ff_hot_rchigh (48.5 degrees against 45) and the undershoot at ff_hot_rchigh (270.6 mV against 300 mV).
 
 Tool findings
 -------------

@@ -14,38 +14,55 @@ PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X"]
 # PLACEMENT PLAN
 # Rows from the bottom up. An item is an instance, one part of a split
 # instance ("xmsf.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
-# Every device of the netlists must be placed here, or the script stops.
+# A list of instances is one diffusion, a finger each, with neighbours sharing
+# a source or drain strip. Every device of the netlists must be placed here.
 # The common gates share a row with their sinks so that X stays in one channel,
 # and every PMOS on GATE sits in the two rows just above it.
+
+
+def interleave(pattern, first, second):
+    """Unit names in the order of a pattern of A and B."""
+    first, second = iter(first), iter(second)
+    return [next(first) if side == "A" else next(second) for side in pattern]
+
+
+# Two units on one drain strip belong to one side, so the units go in pairs.
+# The sinks are ABBA in pairs, a common centroid on each side of xmrd. Thirteen
+# sources a side cannot be symmetric, so the pairs alternate with a lone unit at
+# each end, which leaves the two centroids 0.37 um apart.
+SINKS_X = [f"xmsr{k}" for k in range(1, 17)]
+SINKS_BAL = [f"xmbr{k}" for k in range(1, 17)]
+SOURCES_A = [f"xmpa{k}" for k in range(1, 14)]
+SOURCES_B = [f"xmpb{k}" for k in range(1, 14)]
+
 ROWS = [
-    ("divider_dummy_low", ["dummy:xr1"]),
-    ("divider_a1", ["xr3"]),
-    ("divider_b1", ["xr1"]),
-    ("divider_a2", ["xr4"]),
-    ("divider_b2", ["xr2"]),
-    ("divider_a3", ["xr5"]),
-    ("divider_dummy_high", ["dummy:xr1"]),
-    ("rcm_1", ["xrcma.1", "xrcmb.1"]),
-    ("rcm_2", ["xrcmb.2", "xrcma.2"]),
-    ("rcm_dummy", ["dummy:xrcma", "dummy:xrcma"]),
-    ("mirror_resistor", ["xrsb", "xrrf.1"]),
-    ("filter_1", ["xrrf.2", "xrrf.3"]),
-    ("filter_2", ["xrrf.4", "xrrf.5"]),
-    ("cg_resistor_1", ["xry.1"]),
-    ("cg_resistor_2", ["xry.2"]),
-    ("cg_resistor_3", ["xry.3"]),
+    ("cg_resistor_1", ["xry.1", "xrrf.1"]),
+    ("cg_resistor_2", ["xry.2", "xrrf.2"]),
+    ("cg_resistor_3", ["xry.3", "xrrf.3"]),
+    ("filter", ["xrrf.4", "xrrf.5"]),
+    ("divider_dummy_low", ["dummy:xr1", "dummy:xrcma"]),
+    ("divider_a1", ["xr3", "xrcma.1"]),
+    ("divider_b1", ["xr1", "xrcmb.1"]),
+    ("divider_a2", ["xr4", "xrcmb.2"]),
+    ("divider_b2", ["xr2", "xrcma.2"]),
+    ("divider_a3", ["xr5", "dummy:xrcma"]),
+    ("divider_dummy_high", ["dummy:xr1", "xrsb"]),
     ("pair_low", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
                   "dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1",
                   "xm0", "xm0r", "xm0t", "xmtd"]),
     ("pair_high", ["xm5a.1", "xm5b.1", "xm5a.2", "xm5b.2",
                    "dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1",
                    "xmp1", "xmpn", "xmcn"]),
-    ("common_gate", ["xmcgr", "xmcg", "xmcgb", "xmrd",
-                     "xmsr1", "xmbr1", "xmsr2", "xmbr2", "xmsr3", "xmbr3", "xmsr4", "xmbr4", "xmsr5", "xmbr5", "xmsr6", "xmbr6", "xmsr7", "xmbr7", "xmsr8", "xmbr8", "xmsr9", "xmbr9", "xmsr10", "xmbr10", "xmsr11", "xmbr11", "xmsr12", "xmbr12", "xmsr13", "xmbr13", "xmsr14", "xmbr14", "xmsr15", "xmbr15", "xmsr16", "xmbr16",
+    ("common_gate", ["xmcgr", "xmcgb", "xmcg",
+                     interleave("AABBBBAAAABBBBAA", SINKS_X[:8], SINKS_BAL[:8]),
+                     "xmrd",
+                     interleave("AABBBBAAAABBBBAA", SINKS_X[8:], SINKS_BAL[8:]),
                      "xmsf.1", "xmbf.1", "xmsf.2", "xmbf.2"]),
-    ("pmos_sources", ["xmtr", "xmrep", "xmlim", "xmp2", "xmp3", "xmcd",
-                      "xmca.1", "xmcb.1", "xmca.2", "xmcb.2",
-                      "xmpa1", "xmpb1", "xmpa2", "xmpb2", "xmpa3", "xmpb3", "xmpa4", "xmpb4", "xmpa5", "xmpb5", "xmpa6", "xmpb6", "xmpa7", "xmpb7", "xmpa8", "xmpb8", "xmpa9", "xmpb9", "xmpa10", "xmpb10", "xmpa11", "xmpb11", "xmpa12", "xmpb12", "xmpa13", "xmpb13", "xmpd"]),
+    ("pmos_sources", ["xmtr", "xmrep", "xmlim", "xmca.1", "xmcb.1", "xmca.2", "xmcb.2", "xmcd",
+                      interleave("ABBAABBAABBAA", SOURCES_A[:7], SOURCES_B[:6]),
+                      "xmpd",
+                      interleave("BBAABBAABBAAB", SOURCES_A[7:], SOURCES_B[6:]),
+                      "xmp2", "xmp3"]),
     ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3", "xm3b3",
                       "xm2a", "xm2b", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
 ]
@@ -254,30 +271,37 @@ def resolve(devices, name):
     return devices[matches[0]]
 
 
+def plan_item(devices, name, row_name, placed):
+    if name.startswith("dummy:"):
+        device = resolve(devices, name[6:])
+        return Item(device, 0, PARTS.get(name[6:], 1), True)
+    base, _, part = name.partition(".")
+    device = resolve(devices, base)
+    parts = PARTS.get(base, 1)
+    if parts > 1 and not part:
+        raise PlanError(f"{name} is split in {parts}; place {base}.1 to {base}.{parts}")
+    if part and not (part.isdigit() and 1 <= int(part) <= parts):
+        raise PlanError(f"{name}: {base} has parts 1 to {parts}")
+    index = int(part) if part else 0
+    key = (device.name, index)
+    if key in placed:
+        raise PlanError(f"{name} is placed twice (rows {placed[key]} and {row_name})")
+    placed[key] = row_name
+    return Item(device, index, parts, False)
+
+
 def check_plan(devices):
     placed = {}
     rows = []
     for row_name, names in ROWS:
         items = []
         for name in names:
-            if name.startswith("dummy:"):
-                device = resolve(devices, name[6:])
-                items.append(Item(device, 0, PARTS.get(name[6:], 1), True))
-                continue
-            base, _, part = name.partition(".")
-            device = resolve(devices, base)
-            parts = PARTS.get(base, 1)
-            if parts > 1 and not part:
-                raise PlanError(f"{name} is split in {parts}; place {base}.1 to {base}.{parts}")
-            if part and not (part.isdigit() and 1 <= int(part) <= parts):
-                raise PlanError(f"{name}: {base} has parts 1 to {parts}")
-            index = int(part) if part else 0
-            key = (device.name, index)
-            if key in placed:
-                raise PlanError(f"{name} is placed twice (rows {placed[key]} and {row_name})")
-            placed[key] = row_name
-            items.append(Item(device, index, parts, False))
-        kinds = {item.device.kind for item in items}
+            if isinstance(name, list):
+                items.append([plan_item(devices, unit, row_name, placed) for unit in name])
+            else:
+                items.append(plan_item(devices, name, row_name, placed))
+        flat = [unit for item in items for unit in (item if isinstance(item, list) else [item])]
+        kinds = {unit.device.kind for unit in flat}
         if len(kinds) != 1:
             raise PlanError(f"row {row_name} mixes {' and '.join(sorted(kinds))}")
         rows.append((row_name, kinds.pop(), items))
@@ -356,6 +380,46 @@ def draw_mos(shapes, item, x0):
     l = device.l
     rail = rail_of(device.kind)
     drain, gate, source = (rail, rail, rail) if item.dummy else device.nets[:3]
+    strips = [source if strip % 2 == 0 else drain for strip in range(fingers + 1)]
+    return draw_island(shapes, device, w, strips, gate, x0)
+
+
+def shared_strips(units):
+    """Strip nets of units in one diffusion, each sharing a strip with the next."""
+    first = units[0].device
+    for unit in units:
+        device = unit.device
+        if unit.dummy or unit.parts > 1 or FINGERS.get(device.name.split(".")[-1], 1) > 1:
+            raise PlanError(f"{device.name}: only whole one-finger devices can share a diffusion")
+        if (device.model, device.w, device.l, device.nets[1]) != \
+                (first.model, first.w, first.l, first.nets[1]):
+            raise PlanError(f"{device.name} differs from {first.name} in model, size or gate "
+                            "and cannot share its diffusion")
+    for left, right in ((first.nets[2], first.nets[0]), (first.nets[0], first.nets[2])):
+        strips = [left, right]
+        for unit in units[1:]:
+            drain, _, source = unit.device.nets[:3]
+            if strips[-1] == source:
+                strips.append(drain)
+            elif strips[-1] == drain:
+                strips.append(source)
+            else:
+                break
+        else:
+            return strips
+    names = " ".join(unit.device.name.split(".")[-1] for unit in units)
+    raise PlanError(f"{names}: neighbours share no source or drain net")
+
+
+def draw_shared(shapes, units, x0):
+    device = units[0].device
+    return draw_island(shapes, device, mos_fingers(units[0])[1], shared_strips(units),
+                       device.nets[1], x0)
+
+
+def draw_island(shapes, device, w, strips, gate, x0):
+    fingers = len(strips) - 1
+    l = device.l
     length = fingers * l + (fingers + 1) * 290
     shapes.box(DIFF, x0, 0, x0 + length, w)
     implant = PSDM if device.kind == "pmos" else NSDM
@@ -367,14 +431,14 @@ def draw_mos(shapes, item, x0):
     cuts = spread(w - 120, 170, 170)
     li0, li1 = 60 + cuts[0] - 80, 60 + cuts[-1] + 170 + 80
     mcons = spread(li1 - li0, 170, 190)
-    for strip in range(fingers + 1):
+    for strip, net in enumerate(strips):
         xc = x0 + strip * (l + 290) + 145
         for offset in cuts:
             shapes.box(LICON, xc - 85, 60 + offset, xc + 85, 230 + offset)
         shapes.box(LI, xc - 85, li0, xc + 85, li1)
         for offset in mcons:
             shapes.box(MCON, xc - 85, li0 + offset, xc + 85, li0 + offset + 170)
-        shapes.pins.append(Pin(source if strip % 2 == 0 else drain, xc, li0 + mcons[0] - 60))
+        shapes.pins.append(Pin(net, xc, li0 + mcons[0] - 60))
 
     # gates, joined above the diffusion, contacted on the left
     bar0, bar1 = w + 150, w + 480
@@ -461,6 +525,8 @@ def draw_row(kind, items):
     if kind == "res":
         # One RPM height for the whole row. Bars of two widths would otherwise
         # leave a neck under the RPM width rule where the gap between them is filled.
+        if any(isinstance(item, list) for item in items):
+            raise PlanError("resistors cannot share a diffusion")
         rpm_low = min(-rpm_margin(item.device.w) for item in items)
         rpm_high = max(item.device.w + rpm_margin(item.device.w) for item in items)
         for item in items:
@@ -470,7 +536,10 @@ def draw_row(kind, items):
         return shapes
     height = 0
     for item in items:
-        length, w = draw_mos(shapes, item, x)
+        if isinstance(item, list):
+            length, w = draw_shared(shapes, item, x)
+        else:
+            length, w = draw_mos(shapes, item, x)
         height = max(height, w + 480)
         x += length + ISLAND_GAP
     shapes.right = x - ISLAND_GAP + 600
