@@ -198,6 +198,8 @@ class Sweep:
         self.margin_deg = rows["stability"]["min"]
         self.loads = rows["stability"]["at"]["iload"]
         self.undershoot_mv = rows["undershoot"]["max"]
+        # the stability row holds at every corner, so the margin is the least over them
+        self.corners = [corner["name"] for corner in config["corner"]]
         self.points = {}
         self.kinds = set()
         self.mim = None
@@ -225,7 +227,8 @@ class Sweep:
         tasks = []
         for point in points:
             if "worst_db" not in point:
-                tasks += [(point, "psr", f"vdd={SUPPLY_V:g}", CORNER), (point, "loop", f"iload={loads}", CORNER)]
+                tasks += [(point, "psr", f"vdd={SUPPLY_V:g}", CORNER)]
+                tasks += [(point, "loop", f"iload={loads}", corner) for corner in self.corners]
                 tasks += [(point, "loadstep", None, corner) for corner in UNDERSHOOT_CORNERS]
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(lambda task: self.simulate(*task), tasks))
@@ -247,7 +250,7 @@ class Sweep:
         if bench == "loop":
             for where, values in lines.items():
                 load = float(re.search(r"iload=(\S+)", where)[1])
-                point["pm"][load] = values["pm_deg"][0]
+                point["pm"][load] = min(point["pm"].get(load, math.inf), values["pm_deg"][0])
             if sorted(point["pm"]) != sorted(self.loads):
                 raise sr.RecordError(f"{point['label']}: loop printed loads {sorted(point['pm'])}")
             return
@@ -315,12 +318,13 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
     text += sr.generated_note("make sweep", "scripts/psrcap_sweep.py")
     text += (
         "ldo_psrcap (xc1) and Cff (xcff in ldo_ccap) are resized in copies of their blocks, and every other "
-        f"block is the project's. Each point runs three benches at tt, {sr.netlist_text(sweep.kinds)}: "
-        f"the psr bench at {SUPPLY_V:g} V and 10 mA, the loop bench with its ideal current-sink load at "
-        f"{loads}, and the loadstep bench (0.1 to 10 mA in 1 us), also at {UNDERSHOOT_CORNERS[1]}, the corner where "
-        "the undershoot comes closest to its limit. The rejection is the macro's. Its worst "
-        "case over 1 to 5 MHz is taken from the bench's curve, with the band ends interpolated in log "
-        "frequency.\n\n"
+        f"block is the project's. Every bench runs {sr.netlist_text(sweep.kinds)}. Each point runs the psr "
+        f"bench at tt, {SUPPLY_V:g} V and 10 mA, the loop bench with its ideal current-sink load at {loads} at "
+        f"every corner ({', '.join(sweep.corners)}), and the loadstep bench (0.1 to 10 mA in 1 us) at "
+        f"{' and '.join(UNDERSHOOT_CORNERS)}, the corners where the undershoot is read and where it comes "
+        "closest to its limit. A margin in the tables is the least over the corners. The rejection is the "
+        "macro's. Its worst case over 1 to 5 MHz is taken from the bench's curve, with the band ends "
+        "interpolated in log frequency.\n\n"
         "The values in pF follow from w and l through the kit's cap_mim_m3_1 model at tt, as signoff "
         f"includes it: C = ca (w + dw) (l + dw) with ca = {mim.area_pf * 1e3:.3g} fF/um2 (sw_cap_mim_ca) and "
         f"dw = {mim.dw_um:.3g} um (sw_cap_mim_dw). A resized capacitor keeps its aspect ratio.\n\n"
