@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp and ldo_divider, 114 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks. The core is about 100.9 um wide and 107.7 um tall (10863 um2 by signoff's area figure).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp and ldo_divider, 114 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks. The core is about 100.9 um wide and 116.2 um tall (11721 um2 by signoff's area figure).
 
 .. image:: ldo_core_layout.png
 
@@ -31,7 +31,7 @@ xmcg, xmcgb                             ten fingers of 8 um
 xmsr1 to xmsr16, xmbr1 to xmbr16        two shared islands of 16 fingers of 4 um
 xmpa1 to xmpa13, xmpb1 to xmpb13        two shared islands of 13 fingers of 4 um
 xmlim                                   two fingers of 8 um
-xmsf, xmbf, xm4a, xm4b, xm5a, xm5b      two islands of half the width
+xmsf, xmbf, xm4a, xm4b                  two islands of half the width
 xry                                     three bars of 50 um
 xrrf                                    five bars of 30 um
 xrcma, xrcmb                            two bars of 23.5 um
@@ -61,7 +61,7 @@ divider (7 rows)                dummy, xr3, xr1, xr4, xr2, xr5, dummy (A B A B A
                                 dummy (A B B A), and xrsb beside the upper divider dummy
 pair, lower                     xm4a and xm4b halves interleaved, dummy, xm1b3, xm1a3, xm1a4,
                                 xm1b4, dummy (BAAB), xm0, xm0r, xm0t, xmtd
-pair, upper                     xm5a and xm5b halves interleaved, dummy, xm1a1, xm1b1, xm1b2,
+pair, upper                     xm5a beside xm5b, dummy, xm1a1, xm1b1, xm1b2,
                                 xm1a2, dummy (ABBA), xmp1, xmpn, xmcn
 common gate                     xmcgr, xmcgb beside xmcg, eight sinks a side (AABBBBAA twice),
                                 xmrd, eight sinks a side (AABBBBAA twice), xmsf and xmbf halves
@@ -79,7 +79,7 @@ The tracking units share diffusion. Two units on one drain strip belong to the s
 
 Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes, xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
 
-X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row and the two PMOS rows. In the extracted netlist GATE has 79.3 fF of wiring capacitance, of which 17.8 fF is to VIN and 9.4 fF to X, and X has 45.0 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With one island per unit in two long rows, as the units were first drawn, the same sums were 79.5 fF and 72.7 fF.
+X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row and the two PMOS rows. In the extracted netlist GATE has 81.6 fF of wiring capacitance, of which 17.9 fF is to VIN and 9.4 fF to X, and X has 43.1 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With one island per unit in two long rows, as the units were first drawn, the same sums were 79.5 fF and 72.7 fF.
 
 Changing the netlist
 --------------------
@@ -110,7 +110,7 @@ The GDS is never committed. ``signoff/ldo_core.toml`` (kind analog) includes the
 Results
 -------
 
-From ``signoff run -j 3 signoff/ldo_core.toml`` on the layout of this commit, which took 9.3 s:
+From ``signoff run -j 3 signoff/ldo_core.toml`` on the layout of this commit, which took about 10 s:
 
 =====================  ==========================================================  ========
 Check                  Result                                                      Status
@@ -118,7 +118,7 @@ Check                  Result                                                   
 DRC                    no errors in the kit's KLayout deck or in Magic's full      pass
                        rules (antenna and density rules are not run)
 LVS                    114 devices and 7 ports match                               pass
-pex                    948.9 fF of wiring, capacitance only                        pass
+pex                    974.6 fF of wiring, capacitance only                        pass
 core_regulation        met at every corner, see below                              pass
 planted fault          dummy_gate_on_signal caught by LVS                          pass
 =====================  ==========================================================  ========
@@ -126,9 +126,9 @@ planted fault          dummy_gate_on_signal caught by LVS                       
 =======  ===================================  ================  ==================================
 Corner   Output at 0.1, 1 and 10 mA           load_shift_mv     core_regulation (1.475 to 1.525 V)
 =======  ===================================  ================  ==================================
-tt       1.5056, 1.5027, 1.4984 V             -7.2              met
-ss_cold  1.5012, 1.4993, 1.4963 V             -4.9              met
-ff_hot   1.5110, 1.5078, 1.5014 V             -9.6              met
+tt       1.5052, 1.5027, 1.4984 V             -6.8              met
+ss_cold  1.5013, 1.4995, 1.4964 V             -4.9              met
+ff_hot   1.5100, 1.5073, 1.5013 V             -8.7              met
 =======  ===================================  ================  ==================================
 
 The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS dummy with the gate net of the device it copies. LVS then finds extra lvt devices on FB and D1A.
@@ -136,30 +136,7 @@ The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS d
 The regulator on the extracted core
 -----------------------------------
 
-These figures come from ``signoff sim signoff/ldo.toml BENCH --corner tt -j 3``, and from the same command with ``--schematic``:
-
-===========================================  ========================  ========================
-Figure at tt                                 Schematic                 Extracted core
-===========================================  ========================  ========================
-tran vout_v at 0.1, 1 and 10 mA              1.5061, 1.5031, 1.4985 V  1.5056, 1.5027, 1.4984 V
-tran load_shift_mv                           -7.6                      -7.2
-loop pm_deg at 0.1, 0.3, 1, 3 and 10 mA      52.3, 56.2, 55.2, 54.6,   50.5, 56.2, 58.3, 56.6,
-                                             58.4                      58.1
-psr psr_1meg_db at 1.8 and 1.95 V            39.5, 42.8                39.2, 42.8
-===========================================  ========================  ========================
-
-At the corners that are closest to their limits, the extracted core gives these figures:
-
-===========================================  ==========================================
-Figure                                       Extracted core
-===========================================  ==========================================
-psr psr_1meg_db at ff_hot, 1.8 and 1.95 V    35.0, 37.8
-loop pm_deg at ss_cold, 0.1 to 10 mA         48.7, 48.8, 51.8, 52.9, 56.0
-===========================================  ==========================================
-
-With one island per unit in two long rows, as the units were first drawn, the same runs gave 34.9 and 37.6 dB, and 48.5, 49.4, 52.1, 52.7 and 55.8 degrees. The difference of 0.6 degrees at 0.3 mA comes from the wiring. With every wiring capacitor removed from both extracted netlists, ngspice on copies of the loop decks of that run gives margins within 0.3 degrees of each other for the two layouts.
-
-The whole ``signoff run signoff/ldo.toml`` was not run. Each of its ten benches was run with ``signoff sim signoff/ldo.toml BENCH -j 3`` at every corner on the extracted core of this commit, and no locked row was missed apart from load_shift (-11.6 mV at ff_hot_rchigh, -9.6 mV at ff_hot) and the stretch row psr_gain_2m, both listed in ``signoff/pending``. model_psr has no bench yet. The closest rows are vout (1.5247 V against 1.525 V in the mismatch samples of the dc bench at ff_hot, 1.95 V), the 0.1 mA phase margin at ff_hot_rchigh (48.5 degrees against 45) and the undershoot at ff_hot_rchigh (270.6 mV against 300 mV).
+Every row of ``signoff/ldo.toml`` runs on the extracted core, and the README gives the figures of the sign-off run named there. While the units were first drawn as one island each in two long rows, the loop and psr benches gave the same margins and rejection within 0.6 degrees and 0.2 dB as the compact layout (``signoff sim signoff/ldo.toml BENCH -j 3`` at ss_cold and ff_hot). With every wiring capacitor removed from both extracted netlists, the margins of the two layouts were within 0.3 degrees of each other, so the rest comes from the wiring.
 
 Tool findings
 -------------
