@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, it is ``signoff sim signoff/ldo.toml BENCH`` on the schematic, on 2026-12-24, with the blocks as committed.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 4 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -16,79 +16,100 @@ The plan was reviewed before any design work, against the specification, by read
      - FB on INN and VREF on INP make the loop positive, and the Cc path alone can make a loop bench show a plausible margin.
      - blocker
      - OUT rises with INP; ldo_core ties FB to INP and VREF to INN.
-     - ``loop`` prints the loop phase at 1 kHz: -0.2 to -2.5 degrees at every corner and both loads, so the feedback is negative. The regulation rows are met.
+     - ``loop`` prints the loop phase at 1 kHz. It is -0.1 to -13.7 degrees at most loads and corners, so the main feedback is negative. At 1 and 3 mA at ss_cold, 3 mA at tt and 10 mA at ff_hot it reads -172 to -179 degrees. The three sink units in excess of the PMOS sources close a local loop (GATE, replica, sinks, common gate, GATE) whose gain is above one once GATE is broken, so the open loop has a real pole in the right half-plane. The closed loop puts that pole in the left half-plane, and the regulation, wake-up, start-up and undershoot rows and the ring-down record show no latch or growth. The regulation rows are met.
    * - R2
      - With A1 near 30 the first-stage pole falls at or below a 10 MHz crossover.
      - serious
-     - A1 was cut further than planned, to 1.1 to 1.4 (RCM about 6.5 kOhm), which is what the 0.1 mA margin allows (S1).
-     - pm row at every corner, worst 47.2 degrees (ss_cold, 0.1 mA).
+     - A1 was cut further than planned, to about 1 at light load (RCM about 11 kOhm), which is what the 0.1 mA margin allows (S1). A load-tracking tail raises it at 10 mA.
+     - pm and stability rows at every corner, worst 48.7 degrees (ff_hot_rchigh, 0.1 mA).
    * - R3
      - The common gate draws its current from GATE, so the second stage needs a standing imbalance in every sample.
      - serious
-     - A matched sink at BAL, the diode side of the second-stage mirror, carries the same fixed current (40 uA, L 4 um) and the same load-tracking part.
-     - ``dc --samples 0``: offset at the amplifier input -1.8 mV at tt, -2.8 mV at ss_cold, +3.4 mV at ff_hot. vout row met over 30 samples (1.482 to 1.514 V).
+     - A copy of the common gate (xmcgb) holds a matched sink on BAL, the diode side of the second-stage mirror, at the Vds of the X sink. It carries the same fixed 5 uA and the same sixteen load-tracking units, and thirteen matched PMOS units return into GATE and BAL alike.
+     - ``dc --samples 0``: offset at the amplifier input +3.1 mV at tt, +0.8 mV at ss_cold, +6.0 mV at ff_hot. vout row met over 30 samples (1.484 to 1.520 V). With the BAL sinks removed from a copy of ldo_comp, the output reads 1.61 to 1.94 V in ``tran`` on the schematic at the three corners, so the regulation rows catch a missing balance.
    * - R4
      - A 2 mm by 0.5 um pass has too little Vsd over Vdsat at ss_cold for gm ro of 10.
      - serious
      - Pass 4 mm by 0.25 um.
-     - ``psr`` prints pass_vsd_v and pass_vdsat_v at 10 mA: the margin at 1.8 V is 0.156 V (tt), 0.174 V (ss_cold) and 0.141 V (ff_hot).
+     - ``psr`` prints pass_vsd_v and pass_vdsat_v at 10 mA: the margin at 1.8 V is 0.150 V (tt), 0.168 V (ss_cold) and 0.134 V (ff_hot).
    * - R5
      - At ff_hot, 0.1 mA the pass needs little Vsg, and the second-stage pull-up may leave saturation.
      - minor
      - Pass Vsg is 0.56 V there. The second-stage unit was widened from W/L 1 to 2.5, because at W/L 1 the pull-up sat in triode.
-     - ``loop`` operating point at ff_hot, 0.1 mA: 85 mV over Vdsat on the gate-side PMOS, and +5.1 mV at the output. That light-load offset gives the load_shift miss in the pending list.
+     - Operating point at ff_hot, 0.1 mA, from a copy of the tran deck on the schematic: the gate-side PMOS has 0.57 V of Vsd against 0.27 V of Vdsat. The output still reads +10 mV there, which gives the load_shift miss in the pending list (see the design failures, section Load shift).
    * - R6
      - A start-up leg that turns off only once the bias runs stays on in power-down.
      - serious
      - EN low holds the start-up node low and the multiplier off.
-     - ipd row at ff_hot, EN low: 0.023 uA.
+     - ipd row at ff_hot, EN low: 0.054 uA.
    * - R7
      - FB is out of reach, and a break at FB leaves the Cc loop closed.
      - serious
      - The loop bench wires the leaves as ldo_reg does and breaks GATE with a two-sided probe.
-     - pm row at 0.1 and 10 mA at every corner.
+     - pm and stability rows, with an ideal current-sink load at 0.1, 0.3, 1, 3 and 10 mA at every corner.
    * - R8
      - Wake-up overshoot makes a first-crossing measure report the rise time; an ideal sink drives a disabled output below ground.
      - serious
      - t_wake is the last exit from a 2% band about the final value, with a 1.5 kOhm load.
-     - ``wakeup``: 0.35 to 0.55 us, with 0 to 0.5 mV of overshoot.
+     - ``wakeup``: 1.13 to 2.45 us.
    * - R9
      - Pass gate capacitance larger than planned.
      - minor
      - Pass fixed at 4 mm by 0.25 um.
-     - Cgg of the pass is 5.4 pF at 10 mA, tt (``psr --corner tt`` at 1.8 V with the operating point's cgg printed); loadstep and wakeup rows met.
+     - Cgg of the pass was 5.4 pF at 10 mA, tt, on the first cut (``psr --corner tt`` at 1.8 V with the operating point's cgg printed). The loadstep and wakeup rows are met.
    * - R10
      - The bias current cannot be probed, and 1 uA passes whether or not VOUT came up.
      - minor
      - The row is VOUT after a 100 us ramp with EN high; NBIAS is printed for the record.
-     - startup row: 1.494 to 1.500 V.
+     - startup row: 1.500 to 1.508 V.
    * - R11
      - Long pfet_01v8 loads at ss_cold push the lvt pair into triode.
      - blocker
      - pfet_01v8_lvt loads and second stage.
-     - ``tran`` printed pair_vds_v at 10 mA on the schematic: 0.44 V at ss_cold, 1.75 V. The record was dropped from the bench once ldo_core was drawn.
+     - Operating point at ss_cold, 10 mA, from a copy of the tran deck on the schematic: the pair has 0.46 V of Vds against 0.10 V of Vdsat. The tran bench printed this once (pair_vds_v), but its probes of nets inside ldo_core void the run on the extracted core (a signoff finding, listed in the pending file), so the record stands on the schematic only.
    * - R12
      - Where the loop holds the gate, a capacitor to VIN loads the amplifier more than it helps.
      - serious
-     - Kept at 2 pF, which lifts the 0.1 mA margin from 47.0 to 49.1 degrees at tt.
-     - ``psr --corner tt`` at 10 mA with ldo_psrcap at 0.2, 2, 4 and 10 pF: 28.7, 28.3, 28.0 and 27.0 dB at 1 MHz, 23.3, 22.9, 22.5 and 21.4 dB at 2 MHz, against 28.7 and 23.3 dB without it. The finding holds.
+     - Kept at 2.5 pF. It costs little rejection at 1 MHz and slows the gate, and the undershoot at ff_hot_rchigh sets its upper bound.
+     - ``make sweep`` (doc/records/psrcap_sweep.rst): ldo_psrcap from 0 to 20 pF at tt with the extracted core. The finding holds: rejection at 1 MHz falls from 39.8 dB without it to 35.3 dB at 20 pF, and the psr_gain_2m stretch row reads -1.03 dB at tt.
    * - R13
      - A fixed 10 uA common gate puts the crossover at 0.1 mA on the pass, Cc and common-gate resonance.
      - serious
-     - The common gate runs 40 uA; a 1/8000 replica adds 2.3 to 3.4 uA at 10 mA.
-     - pm row at both loads; iq row 176 uA at tt.
+     - The common gate runs a fixed 5 uA plus sixteen units of a 1/500 replica of the pass, up to 320 uA at 10 mA (R14).
+     - pm and stability rows at every load; iq row 78.8 uA at tt.
    * - S1
      - With the planned gains the compensator cannot give 45 degrees at 0.1 mA.
      - serious
-     - The case held: the first cut gave 15 degrees at 0.1 mA, tt. The common gate now runs 40 uA in weak inversion (1.0 to 1.2 mS), the second stage runs in strong inversion (low gm2), and A1 is 1.1 to 1.4. A load-tracking tail raises A1 at 10 mA only.
-     - pm row, worst 47.2 degrees; psr_1m row, worst 25.9 dB.
+     - The case held: the first cut gave 15 degrees at 0.1 mA, tt. The main path is now cut at light load (a 5 uA tail and A1 near 1), and the common gate, which tracks the load, stays ahead of it (R14).
+     - pm row, worst 48.7 degrees; psr_1m row, worst 34.9 dB.
    * - S2
      - No bench checks that power-down pulls the output low.
      - serious
      - The case held. The pd bench drops EN from regulation with no load and prints the discharge time and the final output. Two project rows judge them at every corner.
-     - pulldown_time 0.38 to 0.43 us (bound 2 us) and pulldown_level below 0.02 mV. The planted fault that leaves the pull-down out gives 4.6 to 7.1 us and is caught.
+     - pulldown_time 0.34 to 0.43 us (bound 2 us) and pulldown_level below 0.012 mV. The planted fault that leaves the pull-down out is caught by the pulldown_time row.
    * - S3
      - The load-tracking current is not balanced and shifts the output at 10 mA.
      - serious
-     - The case held. The replica current is mirrored into the BAL sink as well as into the common-gate sink.
-     - ``tran`` with the BAL copy of the replica sink removed: the output at 10 mA moves by +9.5 mV (tt), +6.4 mV (ss_cold) and +11.6 mV (ff_hot). No row catches this, because it offsets the finite-gain droop that the load_shift row bounds.
+     - The case held. The replica current is mirrored into the BAL sinks as well as into the common-gate sinks, and into matched PMOS units on both sides.
+     - ``tran`` on the schematic with the BAL sinks removed from a copy: the output reads 1.63 to 1.79 V at tt, 1.57 to 1.74 V at ss_cold and 1.61 to 1.94 V at ff_hot, so the regulation rows catch it.
+   * - R14
+     - With an ideal current-sink load the margin at 1 mA is 16 to 22 degrees. The crossover follows the pass gm over the gate capacitance, about nine times wider from 0.1 to 3 mA, while the Cc zero and the common-gate corner stay fixed.
+     - blocker
+     - The common-gate current tracks the pass current through a 1/500 replica, mirrored 1:16 into the X and BAL sinks, and thirteen matched PMOS units return most of it into GATE and BAL. Cc is 3 pF. The loop bench loads the regulator with an ideal current sink.
+     - stability row at 0.1, 0.3, 1, 3 and 10 mA at every corner: worst 48.7 degrees (ff_hot_rchigh, 0.1 mA), 50.7 to 58.7 degrees at tt. ``make mismatch`` (doc/records/mismatch.rst): 30 samples at tt. ``make ringdown`` (doc/records/ringdown.rst): a 0.8 to 1.2 mA step with 20 ns edges at every corner.
+   * - R15
+     - Cff lowers the common-gate corner near the light-load crossover, and restoring it with fixed common-gate current would break the iq row.
+     - serious
+     - The main path is cut at light load (a fixed 5 uA tail, A1 near 1), and two tracking tails restore it at 10 mA. Cff is 1.1 pF, set on the extracted core, where 1.7 pF left 45.1 degrees at ss_cold, 0.1 mA.
+     - pm row at 0.1 mA, worst 48.7 degrees; iq row 78.8 uA at tt; vout row met over 30 samples.
+   * - R16
+     - The rejection at 1 MHz is what the loop makes of the supply path, and the loop gain is budgeted on a resistor load.
+     - serious
+     - The loop gain at 1 MHz, 10 mA is budgeted on the sink-loaded bench. Cff and the source ratio in ldo_comp both cancel part of the pass gds at the gate.
+     - ``loop`` at 10 mA: loop_1meg_db 41.1 dB at tt, 38.2 to 42.8 dB over the corners. psr_1m row: worst 34.9 dB (ff_hot, 1.8 V), 37.6 dB at ss_cold and 39.0 dB at tt, 1.8 V. ``psr`` prints the rejection with Cff taken off VIN: Cff adds 2.4 to 10.1 dB at 1 MHz. ``make crossings`` (doc/records/crossings.rst): psr_1m at least 35.0 dB at seven crossings.
+   * - R17
+     - The gate capacitance to nodes other than VIN is larger than planned, so the null of the gds sits mostly on it, and Cff set at one corner misses it at another.
+     - serious
+     - Cff is chosen at the worst corner with the extracted core in place. The rejection also rests on the count of the PMOS source units, which the layout keeps exact by drawing them and their diode as identical 4 um units.
+     - psr rows at every corner on the extracted core (above). ``make sweep`` (doc/records/psrcap_sweep.rst) records Cff from 0 to 1.5 times its value. The model_psr row is not built yet and stands in the pending list.
+

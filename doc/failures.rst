@@ -47,42 +47,6 @@ Long sinks at X
 
 To match the X and BAL sinks better, we made them 64/8. At ss_cold, X sat near 0.2 V and the long sink fell into triode, so VOUT rose to 1.533 V at 0.1 mA. The sinks are back at 32/4, and X was raised with a larger bias resistor (70 kOhm).
 
-Budgets missed
-~~~~~~~~~~~~~~
-
-The budgets of the architecture plan are aims, and these first-cut figures miss them. The specification's limits are all met, and the plan's budgets are unchanged.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Budget
-     - Aim
-     - Reached
-   * - Quiescent current at 0.1 mA, tt
-     - about 120 uA
-     - 176 uA (the common gate and second stage run 40 and 50 uA)
-   * - Phase margin at tt
-     - 55 degrees
-     - 49.1 degrees at 0.1 mA, 55.5 degrees at 10 mA
-   * - Rejection at 1 MHz
-     - 31 dB at tt, 27 dB elsewhere
-     - 28.3 dB at tt, 25.9 dB at ff_hot, 1.8 V
-   * - Loop gain at 1 MHz, 10 mA, tt
-     - 26 dB
-     - 31.3 dB (met)
-   * - Systematic output error
-     - 5 mV
-     - -7.7 mV at 10 mA, tt
-   * - Load and line error
-     - 3 mV
-     - -4.7 mV at tt, -10.2 mV at ff_hot
-   * - First stage gain A1
-     - near 8
-     - 1.1 to 1.4 (gm1 RCM from the operating point)
-   * - Bias current at ff_hot
-     - about 12 uA
-     - 15.6 uA
-
 Re-compensation for a current-sink load
 ---------------------------------------
 
@@ -146,3 +110,31 @@ The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, agains
 - The mirror's lower devices at 12/2 instead of 6/1: the light-load output at ff_hot rose by 3 mV.
 
 The row stays in the pending list with its figures.
+
+Budgets missed
+--------------
+
+The budgets of the architecture plan are aims. These are the ones that the present design misses, from the sign-off run named in the README and from the operating points named in the design review. The specification's limits that they serve are met, except the project's load_shift bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Aim
+     - Reached
+   * - Cancellation by Cff at 1 MHz, 10 mA
+     - 7 dB at every corner and supply
+     - 2.4 dB at ss_cold and 4.9 dB at ff_hot, 1.8 V, up to 10.1 dB elsewhere. The count of PMOS source units cancels the rest, and the rejection is 34.9 dB or more.
+   * - Undershoot, tt
+     - 150 mV
+     - 233 mV (271.9 mV at ff_hot_rchigh against the 300 mV limit)
+   * - Output error
+     - 4 sigma random 14 mV, systematic 5 mV, load and line 3 mV
+     - sigma about 5.5 mV at the output over 30 samples, systematic +10 mV at ff_hot, 0.1 mA, load shift -10.5 mV at ff_hot_rchigh
+   * - First-stage loads
+     - W L of 100 um2 or more each
+     - 40 um2 (10/4). A larger load at the same W/L moves the second stage's current ratio and the first-stage pole, and was not tried.
+   * - Common-gate corner over the Cc zero
+     - r of 13 or more at each load
+     - not measured as a ratio; the stability row holds 48.7 degrees or more at every load and corner
+

@@ -2,64 +2,70 @@
 
 cosrail-ldo is a capacitor-less low-dropout regulator for SKY130. It is a hard macro that makes 1.5 V at up to 10 mA from the 1.8 V rail of a microcontroller, for its clock and analog domain. The load is an on-chip 20 pF MIM capacitor, and the 0.9 V reference comes from outside the macro. Supply rejection is the main figure, and the design places a capacitor from the pass gate to VIN (gate-node cancellation), whose rejection is measured with and without it.
 
-The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core) is drawn by a klayout.db script and every bench now runs on its extracted netlist, but the figures below are from the schematic, taken before it was drawn.
+The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core: the error amplifier, the compensator and the divider) is drawn by a klayout.db script, and every bench of the regulator runs on its extracted netlist. The capacitors, the pass device and the bias stay schematic.
 
 ## Block diagram
 
 ```
-  VIN ──┬─────────────┬────────────────────┬──────────────┐
-        │             │               ldo_psrcap     ldo_pass (pfet_01v8, 4 mm / 0.25 um)
-    ldo_bias     ldo_erramp  OUT ──────────┴─── GATE ─────┤
-    EN ─┤        FB ── INP      BAL ── ldo_comp INJ ─ GATE ├── VOUT ── ldo_cout (20 pF)
-        │      VREF ── INN            Cc from VOUT       │
-        │NBIAS ────┘            ldo_divider: VOUT to FB ─┘
+  VIN ──┬─────────────┬─────────────────────┬────────────────┐
+        │             │                ldo_psrcap       ldo_pass (pfet_01v8, 4 mm / 0.25 um)
+    ldo_bias     ldo_erramp  OUT ───────────┴──── GATE ──────┤
+    EN ─┤        FB ── INP      BAL ── ldo_comp INJ ── GATE  ├── VOUT ── ldo_cout (20 pF)
+        │      VREF ── INN                 │ X               │
+        │NBIAS ────┘              ldo_ccap: Cc from VOUT,    │
+        │                         Cff from VIN into X        │
+        │                       ldo_divider: VOUT to FB ─────┘
         └─ start-up, gate pull-up and VOUT pull-down, released by EN
 ```
 
 | Block | Ports | Content |
 |---|---|---|
 | ldo | VIN VOUT VREF EN VSS | ldo_reg and ldo_psrcap, the macro |
-| ldo_reg | VIN VOUT VREF EN VSS GATE | ldo_core, ldo_pass, ldo_bias, ldo_cout, estimated wire loads |
-| ldo_core | VIN VSS VREF VOUT GATE NBIAS | ldo_erramp, ldo_comp, ldo_divider |
-| ldo_erramp | VIN VSS INP INN OUT NBIAS BAL | nfet_01v8_lvt pair with RCM-set gain, pfet_01v8_lvt second stage into a self-biased cascode mirror |
-| ldo_comp | VIN VSS VOUT INJ NBIAS BAL | Cc into a 40 uA common-gate stage, load-tracking sink, matched sink at BAL |
+| ldo_reg | VIN VOUT VREF EN VSS GATE | ldo_drive, ldo_ccap and ldo_output, split at GATE |
+| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_bias, wire loads of NBIAS and X |
+| ldo_output | VIN VSS GATE VOUT | ldo_pass, ldo_cout, wire loads of GATE and VOUT |
+| ldo_core | VIN VSS VREF VOUT GATE NBIAS X | ldo_erramp, ldo_comp, ldo_divider (drawn) |
+| ldo_erramp | VIN VSS INP INN OUT NBIAS BAL TRK | nfet_01v8_lvt pair with RCM-set gain and load-tracking tails, pfet_01v8_lvt second stage into a self-biased cascode mirror |
+| ldo_comp | VIN VSS X INJ NBIAS BAL TRK | common gate from X into GATE and its copy into BAL, 1/500 replica of the pass, 16 sink units and 13 PMOS source units a side |
+| ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
 | ldo_divider | TOP FB VSS | five equal res_high_po units, two over three |
 | ldo_pass | VIN GATE VOUT | pfet_01v8, 200 fingers of 20 um by 0.25 um |
 | ldo_bias | VIN VSS EN NBIAS GATE VOUT | beta multiplier, start-up, EN buffers, gate pull-up, VOUT pull-down |
-| ldo_psrcap | GATE VIN | 2 pF cap_mim_m3_1 |
+| ldo_psrcap | GATE VIN | 2.5 pF cap_mim_m3_1 |
 | ldo_cout | VOUT VSS | 20 pF cap_mim_m3_1 |
 
-BAL is a port that the architecture plan does not have. It carries the compensator's matched sink into the diode side of the second stage, so that both the fixed and the load-tracking parts of the common-gate current cancel at every load. The design notes in `doc/` give the reasons for the sizes, and `doc/design_review.rst` the findings of the review of the plan.
+BAL and TRK are not in the architecture plan's port list. BAL carries the compensator's matched sinks into the diode side of the second stage, so that the fixed and the load-tracking parts of the common-gate current cancel at every load. TRK carries the filtered replica current to the amplifier's tail. `doc/design_review.rst` keeps the findings of the reviews with their runs, `doc/failures.rst` the design failures, `doc/layout.rst` the drawn core, and `doc/records/` the longer runs.
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high) and ff_hot (1.95 V, 85 C, passives low). They were taken from `build/signoff/ldo/spec/table.md` of the whole sign-off run (`make`) on 2026-12-24, on the schematic.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 4 signoff/ldo.toml` of the commit that last changed this table. Every figure is on the extracted core, although signoff labels the rows "on the schematic" (a tool finding in `signoff/pending`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.482 V | ss_cold, 1.75 V | met, schematic |
-| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 25.9 dB | ff_hot, 1.8 V | met, schematic |
-| Phase margin at 0.1 and 10 mA | 45 deg min | 47.2 deg | ss_cold, 0.1 mA | met, schematic |
-| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 80 mV | ff_hot | met, schematic |
-| Wake-up to within 2% of final, 1 mA | 10 us max | 0.55 us | ss_cold | met, schematic |
-| Ground current at 0.1 mA | 200 uA max | 176 uA | tt | met, schematic |
-| Supply current in power-down | 5 uA max | 0.023 uA | ff_hot | met, schematic |
-| Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.492 V | tt | met, schematic |
-| Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.491 V | ss_cold | met, schematic |
-| Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.494 V | ss_cold | met, schematic |
+| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.5195 V (least 1.4842 V) | ff_hot, 1.95 V | met, extracted core |
+| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 34.9 dB | ff_hot, 1.8 V | met, extracted core |
+| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 48.7 deg | ff_hot_rchigh, 0.1 mA | met, extracted core |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 48.7 deg | ff_hot_rchigh, 0.1 mA | met, extracted core |
+| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 271.9 mV | ff_hot_rchigh | met, extracted core |
+| Wake-up to within 2% of final, 1 mA | 10 us max | 2.45 us | ss_cold | met, extracted core |
+| Ground current at 0.1 mA | 200 uA max | 78.8 uA | tt | met, extracted core |
+| Supply current in power-down | 5 uA max | 0.054 uA | ff_hot | met, extracted core |
+| Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.5052 V | tt | met, extracted core |
+| Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.5111 V | ff_hot_rchigh | met, extracted core |
+| Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.5077 V | ff_hot_rchigh | met, extracted core |
 | Model against transistors, rejection at 1 MHz | 3 dB max | | | not built |
-| Rejection at 1 MHz, stretch | 30 dB min | 25.9 dB | ff_hot, 1.8 V | missed, schematic |
-| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -0.43 dB | tt | missed, schematic |
+| Rejection at 1 MHz, stretch | 30 dB min | 34.9 dB | ff_hot, 1.8 V | met, extracted core |
+| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.03 dB | tt | missed, extracted core |
 
-The project adds three rows of its own. The output falls to 0.1 V within 0.43 us of EN falling and sits below 0.02 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -4.7 mV at tt and -4.1 mV at ss_cold, but -10.2 mV at ff_hot, outside the 8 mV bound.
+The project adds three rows of its own. The output falls to 0.1 V within 0.43 us of EN falling and sits below 0.012 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -8.7 mV at ff_hot and -10.5 mV at ff_hot_rchigh, outside the 8 mV bound. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
-The phase margin row is judged with resistor loads. With an ideal current-sink load the margin at 10 mA is only 35 to 37 degrees. Everything that is missed or not built yet stands in `signoff/pending`, with its reason.
+Everything that is missed or not built yet stands in `signoff/pending`, with its reason.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice and the SKY130 kit under `PDK_ROOT`. `signoff run signoff/ldo.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, so the macro is not signed off.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, the SKY130 kit under `PDK_ROOT` and a Python with the klayout module (`PYTHON_EXE`), which draws the core. `signoff run signoff/ldo.toml` runs every bench at every corner and holds each figure to the specification, and `signoff run signoff/ldo_core.toml` judges the drawn core. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, so the macro is not signed off.
 
-The limits are the specification's, in `signoff/ldo.limits.toml`, which is an exact copy of the locked file and is never edited here. `signoff/ldo.toml` includes it and adds the blocks, the benches and the project's own rows.
+The limits are the specification's, in `signoff/ldo.limits.toml` and `signoff/ldo_core.limits.toml`, which are exact copies of the locked files and are never edited here. `signoff/ldo.toml` includes the first and adds the blocks, the layout of ldo_core, the benches, the crossing corner and the project's own rows. `signoff/ldo_core.toml` includes the second and judges the drawn core.
 
 ## Use
 
@@ -75,7 +81,7 @@ Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` fo
 | Bench | Figures |
 |---|---|
 | `benches/dc.sp` | vout_v at 0.1 and 10 mA, offset_mv at the amplifier input |
-| `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_gain_2meg_db (ldo against ldo_reg), pass Vsd and Vdsat |
+| `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_5meg_db, psr_gain_2meg_db (ldo against ldo_reg), nocff_1meg_db and cff_gain_1meg_db (Cff taken off VIN), pass Vsd and Vdsat, the three curves for the records |
 | `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE |
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
