@@ -71,7 +71,7 @@ The plan was reviewed before any design work, against the specification, by read
      - Where the loop holds the gate, a capacitor to VIN loads the amplifier more than it helps.
      - serious
      - Kept at 2.5 pF. It costs little rejection at 1 MHz and slows the gate, and the undershoot at ff_hot_rchigh sets its upper bound.
-     - ``make sweep`` (doc/records/psrcap_sweep.rst): ldo_psrcap from 0 to 20 pF at tt with the extracted core. The finding holds: rejection at 1 MHz falls from 39.8 dB without it to 35.3 dB at 20 pF, and the psr_gain_2m stretch row reads -1.03 dB at tt.
+     - ``make sweep`` (doc/records/psrcap_sweep.rst): ldo_psrcap from 0 to 20 pF at tt with the extracted core. The finding holds: rejection at 1 MHz falls from 39.6 dB without it to 35.1 dB at 20 pF, and the psr_gain_2m stretch row reads -1.03 dB at tt. The sweep keeps 2.5 pF and Cff at 1.1 pF with 3 degrees over the stability row for mismatch; with the row alone it would keep Cff at 1.6 pF, 45.7 degrees at the worst corner.
    * - R13
      - A fixed 10 uA common gate puts the crossover at 0.1 mA on the pass, Cc and common-gate resonance.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before any design work, against the specification, by read
      - With an ideal current-sink load the margin at 1 mA is 16 to 22 degrees. The crossover follows the pass gm over the gate capacitance, about nine times wider from 0.1 to 3 mA, while the Cc zero and the common-gate corner stay fixed.
      - blocker
      - The common-gate current tracks the pass current through a 1/500 replica, mirrored 1:16 into the X and BAL sinks, and thirteen matched PMOS units return most of it into GATE and BAL. Cc is 3 pF. The loop bench loads the regulator with an ideal current sink.
-     - stability row at 0.1, 0.3, 1, 3 and 10 mA at every corner: worst 48.7 degrees (ff_hot_rchigh, 0.1 mA), 50.7 to 58.7 degrees at tt. ``make mismatch`` (doc/records/mismatch.rst): 30 samples at tt. ``make ringdown`` (doc/records/ringdown.rst): a 0.8 to 1.2 mA step with 20 ns edges at every corner.
+     - stability row at 0.1, 0.3, 1, 3 and 10 mA at every corner: worst 48.7 degrees (ff_hot_rchigh, 0.1 mA), 50.7 to 58.7 degrees at tt. ``make mismatch`` (doc/records/mismatch.rst): 47.3 to 53.5 degrees at 0.1 mA over 30 samples at tt, and at least 52.3 degrees at the other loads. ``make crossings``: at least 48.5 degrees at seven crossings. ``make ringdown`` (doc/records/ringdown.rst): a 0.8 to 1.2 mA step with 20 ns edges at tt, ss_cold and ff_hot moves the output by 53 to 80 mV and rings at 4.0 to 5.4 MHz, with each swing about a hundredth of the one before, and settles within 1 mV in 157 to 179 ns (the step down included).
    * - R15
      - Cff lowers the common-gate corner near the light-load crossover, and restoring it with fixed common-gate current would break the iq row.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before any design work, against the specification, by read
      - The rejection at 1 MHz is what the loop makes of the supply path, and the loop gain is budgeted on a resistor load.
      - serious
      - The loop gain at 1 MHz, 10 mA is budgeted on the sink-loaded bench. Cff and the source ratio in ldo_comp both cancel part of the pass gds at the gate.
-     - ``loop`` at 10 mA: loop_1meg_db 41.1 dB at tt, 38.2 to 42.8 dB over the corners. psr_1m row: worst 34.9 dB (ff_hot, 1.8 V), 37.6 dB at ss_cold and 39.0 dB at tt, 1.8 V. ``psr`` prints the rejection with Cff taken off VIN: Cff adds 2.4 to 10.1 dB at 1 MHz. ``make crossings`` (doc/records/crossings.rst): psr_1m at least 35.0 dB at seven crossings.
+     - ``loop`` at 10 mA: loop_1meg_db 41.1 dB at tt, 38.2 to 42.8 dB over the corners. psr_1m row: worst 34.9 dB (ff_hot, 1.8 V), 37.6 dB at ss_cold and 39.0 dB at tt, 1.8 V. ``psr`` prints the rejection with Cff taken off VIN: Cff adds 2.4 to 10.1 dB at 1 MHz. ``make crossings`` (doc/records/crossings.rst): psr_1m at least 34.9 dB at seven crossings. ``make mismatch`` (doc/records/mismatch.rst): 37.0 to 40.8 dB over 30 samples at tt, 1.8 V.
    * - R17
      - The gate capacitance to nodes other than VIN is larger than planned, so the null of the gds sits mostly on it, and Cff set at one corner misses it at another.
      - serious

@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -36,7 +37,7 @@ def draw_psr(data, path):
     axes.axvspan(*data["band_hz"], color="0.92", zorder=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection (dB)")
-    axes.set_title(data["title"], fontsize=10)
+    axes.set_title(textwrap.fill(data["title"], 70), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -58,7 +59,7 @@ def draw_ringdown(data, path):
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("VOUT (V)")
     panels[0].legend(fontsize=8)
-    figure.suptitle(data["title"], fontsize=10)
+    figure.suptitle(textwrap.fill(data["title"], 90), fontsize=10)
     figure.tight_layout()
     save(figure, path)
 

@@ -17,6 +17,8 @@ SUPPLY_V = 1.8
 CORNER = "tt"
 # the undershoot binds at the fast, hot corner with high passives, which the sign-off keeps
 UNDERSHOOT_CORNERS = ("tt", "ff_hot_rchigh")
+# held over the stability row for mismatch, whose sigma at 0.1 mA is about 1.8 degrees (make mismatch)
+DESIGN_MARGIN_DEG = 3
 
 INSTANCE = re.compile(r"^(?P<name>x\S+)\s+(?P<nodes>\S+\s+\S+)\s+(?P<model>\S+)(?P<params>.*)$", re.IGNORECASE)
 
@@ -195,7 +197,8 @@ class Sweep:
         self.cff = read_size(self.text["ldo_ccap"], "xcff")
 
         rows = {row["name"]: row for row in config["spec"]}
-        self.margin_deg = rows["stability"]["min"]
+        self.row_margin_deg = rows["stability"]["min"]
+        self.margin_deg = self.row_margin_deg + DESIGN_MARGIN_DEG
         self.loads = rows["stability"]["at"]["iload"]
         self.undershoot_mv = rows["undershoot"]["max"]
         # the stability row holds at every corner, so the margin is the least over them
@@ -329,7 +332,8 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
         f"includes it: C = ca (w + dw) (l + dw) with ca = {mim.area_pf * 1e3:.3g} fF/um2 (sw_cap_mim_ca) and "
         f"dw = {mim.dw_um:.3g} um (sw_cap_mim_dw). A resized capacitor keeps its aspect ratio.\n\n"
         "We keep the point with the highest worst-case rejection over 1 to 5 MHz among those whose phase "
-        f"margin is {sweep.margin_deg:g} degrees or more at every load of the stability row ({loads}) and "
+        f"margin is {sweep.margin_deg:g} degrees or more at every load of the stability row ({loads}), that is "
+        f"the row's {sweep.row_margin_deg:g} degrees and {DESIGN_MARGIN_DEG:g} degrees for mismatch, and "
         f"whose undershoot is within the {sweep.undershoot_mv:g} mV limit at both corners. The present blocks have xc1 at "
         f"{size_text(sweep.psrcap)} um ({mim.pf(sweep.psrcap):.2f} pF) and xcff at {size_text(sweep.cff)} um "
         f"({mim.pf(sweep.cff):.2f} pF).\n\n")
@@ -347,6 +351,11 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
         text += (f"Over every point of both sweeps the keep rule picks {point_text(best, mim)}. This is not "
                  f"the present design, whose worst-case rejection is {best['worst_db'] - present['worst_db']:.2f} dB "
                  "lower. The blocks are not changed by this record.\n\n")
+
+    bare = pick(every, sweep.row_margin_deg, sweep.undershoot_mv)
+    if bare is not best and bare is not None:
+        text += (f"With the row's {sweep.row_margin_deg:g} degrees alone the rule would pick {point_text(bare, mim)}, "
+                 f"{bare['worst_db'] - present['worst_db']:.2f} dB more than the present design in the worst case.\n\n")
 
     text += "Gate capacitor\n--------------\n\n"
     text += "Cff stays at its present size while ldo_psrcap is swept. A value of 0 pF means that xc1 is removed.\n\n"

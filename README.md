@@ -97,7 +97,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 
 | Target | Record | Runs |
 |---|---|---|
-| `make sweep` | `psrcap_sweep.rst`, `doc/psr_curves.png` | ldo_psrcap from 0 to 20 pF and Cff from 0 to 1.5 times its value, psr, loop and loadstep at tt |
+| `make sweep` | `psrcap_sweep.rst`, `doc/psr_curves.png` | ldo_psrcap from 0 to 20 pF and Cff from 0 to 1.5 times its value: psr at tt, loop at every corner, loadstep at tt and ff_hot_rchigh |
 | `make crossings` | `crossings.rst` | every bench but iq and ringdown at seven crossings of process, supply, temperature and passives |
 | `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
 | `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at tt, ss_cold and ff_hot |
