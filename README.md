@@ -76,7 +76,7 @@ apt-get update && apt-get install -y make
 make tools
 ```
 
-Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, builds the GDS, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when either run fails. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, builds the GDS, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 38 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
