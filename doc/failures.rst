@@ -100,7 +100,7 @@ The first drawn core read 6 to 9 dB less rejection at 1 MHz than the schematic (
 Load shift
 ~~~~~~~~~~
 
-The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, against the project's 8 mV. Most of it is a light-load offset. At 0.1 mA the gate sits 0.3 to 0.6 V above BAL, so the two second-stage halves run at different Vsd, and A1 near 1 does not suppress the current difference. We tried these changes, on the schematic:
+Before the changes below the output fell by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot on the schematic, against the project's 8 mV. The sign-off run named in the README now reads -6.8 mV at tt, -8.7 mV at ff_hot and -10.5 mV at ff_hot_rchigh on the extracted core. Most of it is a light-load offset. At 0.1 mA the gate sits 0.3 to 0.6 V above BAL, so the two second-stage halves run at different Vsd, and A1 near 1 does not suppress the current difference. We tried these changes, on the schematic:
 
 - RCM from 27 to 47 um raised A1 and narrowed the spread, but the systematic part stays.
 - The mirror resistor from 60 to 25 um lowered BAL at 10 mA, which helped the heavy-load end only.
@@ -108,6 +108,7 @@ The output falls by 8.4 mV from 0.1 to 10 mA at tt and 11.9 mV at ff_hot, agains
 - The second stage at W/L 4 (16/4) for more headroom, with RCM at 47 or 37 um: the shift grew to -11.5 and -14.4 mV at ff_hot, and the 0.1 mA margin fell to 34 and 41 degrees.
 - The mirror resistor at 18 or 35 um: -10.5 and -9.8 mV at ff_hot.
 - The mirror's lower devices at 12/2 instead of 6/1: the light-load output at ff_hot rose by 3 mV.
+- The mirror's cascodes at 12/0.5 instead of 6/0.5, kept: at ff_hot, 0.1 mA the mirror carries 10 uA and sat in triode (84 mV of Vds against 150 mV of Vdsat), where the two halves follow their 3 mV Vds difference. The wider cascodes give it 107 mV, cut the light-load output at ff_hot by 2.5 mV and the highest vout sample from 1.5247 to 1.5195 V. The mirror still sits at the edge of triode there.
 
 The row stays in the pending list with its figures.
 
