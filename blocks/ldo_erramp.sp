@@ -1,7 +1,7 @@
 .subckt ldo_erramp VIN VSS INP INN OUT NBIAS BAL TRK
 
 * INPUT PAIR
-* four 4/2 units a side, 32 um2 each side; weak inversion at 10 uA for gm
+* four 4/2 units a side, 32 um2 each side; weak inversion for gm
 xm1a1 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a2 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a3 D1A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,8 +37,8 @@ xrcma D1A CM VSS sky130_fd_pr__res_high_po w=1.41 l=47
 xrcmb D1B CM VSS sky130_fd_pr__res_high_po w=1.41 l=47
 
 * SECOND STAGE
-* five load units a side, 50 uA a side at light load; strong inversion keeps gm2 low,
-* and W/L 2.5 leaves Vdsat under the 0.56 V that ff_hot allows at 0.1 mA
+* five load units a side, about 19 uA a side at 0.1 mA, ff_hot; strong inversion keeps
+* gm2 low, and W/L 2.5 leaves 0.27 V of Vdsat against 0.57 V of Vsd there
 xm3a1 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a2 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a3 OUT D1A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
