@@ -9,19 +9,18 @@ JOBS ?= 3
 all: signoff
 
 # both sign-offs run even when the first fails
-signoff: gds
-	status=0; \
+RUN_BOTH = status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
-	exit $$status
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1
+
+signoff: gds
+	$(RUN_BOTH); exit $$status
 
 # what CI runs: both sign-offs on the built core, then the list of open items
 test: tools gds
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE_CONFIG)
-	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(RUN_BOTH); \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 tools:
