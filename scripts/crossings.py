@@ -49,8 +49,7 @@ def write_config(path, config):
     if "at" in vout:
         nominal["at"] = vout["at"]
     text += "\n" + sr.toml_table("spec", nominal)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    sr.write_file(path, text)
 
 
 def read_table(path):
@@ -135,8 +134,7 @@ def write_record(path, command, config, config_path, results, kinds):
         if any(cell != "-" for cell in line[2:]):
             rows.append(line)
     text += sr.rst_table(["Row", "Unit", *(crossing for crossing, _ in results)], rows)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    sr.write_file(path, text)
 
 
 def main():

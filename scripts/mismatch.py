@@ -105,8 +105,7 @@ def main():
             text += f"Some samples miss the {row['name']} limit at {', '.join(outside)}.\n\n"
         else:
             text += f"Every sample holds the {row['name']} limit.\n\n"
-    Path(sr.ROOT / args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(sr.ROOT / args.record).write_text(text.rstrip() + "\n")
+    sr.write_file(sr.ROOT / args.record, text.rstrip() + "\n")
     print(f"wrote {args.record}")
 
 

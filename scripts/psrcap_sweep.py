@@ -384,8 +384,7 @@ def write_record(path, sweep, present, psrcap_points, cff_sweeps, chosen_psrcap,
                                                 for _, values in curves[1:])] for freq in CURVE_TABLE_HZ]
                          + [["worst 1 to 5", *(f"{band_worst(curves[0][1], values):.2f}"
                                                for _, values in curves[1:])]])
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    sr.write_file(path, text)
 
 
 def curve_set(present, no_psrcap):

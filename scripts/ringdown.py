@@ -85,8 +85,7 @@ def main():
     text += (".. image:: ../ringdown.png\n\n"
              "The waveforms are drawn by ``make plot-ringdown`` (scripts/plots.py) from the same run.\n")
 
-    Path(sr.ROOT / args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(sr.ROOT / args.record).write_text(text)
+    sr.write_file(sr.ROOT / args.record, text)
     for corner in CORNERS:
         print(f"ringdown {corner}: " + ", ".join(f"{name}={value:g}" for name, value in results[corner].items()))
     print(f"wrote {args.record} and {Path(args.out) / 'ringdown.json'}")
