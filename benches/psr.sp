@@ -2,31 +2,42 @@
 .include ../blocks/ldo_all.sp
 
 .param vdd=1.8 vref=0.9 iload=10m
-vref0 ref0 0 {vref}
-rref ref0 vref 10k
-ven en0 0 {vdd}
-ren en0 en 1k
+
+* Each copy has its own reference and enable. The pair couples VIN into the 10 kOhm
+* reference node, so a shared node added the other copies' ripple (2 dB at tt).
 
 * the macro
 vsupa supa 0 dc {vdd} ac 1
+vrefa refa 0 {vref}
+rrefa refa vrefa 10k
+vena enablea 0 {vdd}
+rena enablea ena 1k
 rsupa supa vina 0.5
-xdut vina outa vref en 0 ldo
+xdut vina outa vrefa ena 0 ldo
 iloada outa 0 {iload}
 
 * without the gate capacitor
 vsupb supb 0 dc {vdd} ac 1
+vrefb refb 0 {vref}
+rrefb refb vrefb 10k
+venb enableb 0 {vdd}
+renb enableb enb 1k
 rsupb supb vinb 0.5
-xreg vinb outb vref en 0 gateb ldo_reg
+xreg vinb outb vrefb enb 0 gateb ldo_reg
 iloadb outb 0 {iload}
 
 * without Cff's injection
 * Cff stays on X but returns to a copy of VIN filtered far below 10 kHz,
 * so X sees the same load and no ripple.
 vsupc supc 0 dc {vdd} ac 1
+vrefc refc 0 {vref}
+rrefc refc vrefc 10k
+venc enablec 0 {vdd}
+renc enablec enc 1k
 rsupc supc vinc 0.5
 rquiet vinc quiet 1meg
 cquiet quiet 0 1u
-xdrivec vinc 0 vref en outc gatec xc ldo_drive
+xdrivec vinc 0 vrefc enc outc gatec xc ldo_drive
 xccapc outc quiet xc ldo_ccap
 xoutc vinc 0 gatec outc ldo_output
 xpsrc gatec vinc ldo_psrcap
