@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/ldo_core.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all signoff test tools clean gds layout-png sweep crossings mismatch ringdown plots plot-psr plot-ringdown records-layouts test-scripts
+.PHONY: all signoff test tools clean gds layout-png sweep crossings mismatch ringdown noise plots plot-psr plot-ringdown records-layouts test-scripts
 
 all: signoff
 
@@ -65,6 +65,9 @@ mismatch: records-layouts
 ringdown: records-layouts
 	$(PYTHON) scripts/ringdown.py --jobs $(JOBS)
 	$(MAKE) --no-print-directory plot-ringdown
+
+noise: records-layouts
+	$(PYTHON) scripts/noise.py
 
 test-scripts:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

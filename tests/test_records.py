@@ -8,9 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import crossings
 import mismatch
+import noise
 import psrcap_sweep as sweep
 import ringdown
 import simrecords as sr
+
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write(folder, name, text):
@@ -190,6 +194,93 @@ class SampleTests(unittest.TestCase):
             write(Path(folder) / "tt_iload_0.01_sample_2", "run.sp", ".option seed=7\n")
             with self.assertRaises(sr.RecordError):
                 mismatch.count_samples(folder)
+
+
+# NOISE DENSITY
+
+class NoiseTests(unittest.TestCase):
+    def one_over_f(self, per_decade, low=1.0, high=1e7):
+        """1 uV/rtHz at 1 Hz falling as 1/sqrt(f), so the power is 1e-12/f V^2/Hz."""
+        count = round(per_decade * math.log10(high / low))
+        freqs = [low * 10 ** (index / per_decade) for index in range(count + 1)]
+        return freqs, [1e-6 / math.sqrt(freq) for freq in freqs]
+
+    def test_flat_density(self):
+        freqs, density = noise.read_density(CASES / "noise_density_flat.txt")
+        self.assertEqual((len(freqs), freqs[0], density[0]), (26, 10.0, 1e-7))
+        self.assertAlmostEqual(noise.integrate_rms(freqs, density, 10, 100e3), 1e-7 * math.sqrt(99990),
+                               delta=1e-12)
+        self.assertAlmostEqual(noise.integrate_rms(freqs, density, 20, 50e3), 1e-7 * math.sqrt(49980),
+                               delta=1e-12)
+        self.assertAlmostEqual(noise.density_at(freqs, density, 1234), 1e-7)
+        self.assertEqual(noise.points_per_decade(freqs), 5)
+
+    def test_one_over_f_density(self):
+        for per_decade in (1, 20):
+            freqs, density = self.one_over_f(per_decade)
+            self.assertAlmostEqual(noise.integrate_rms(freqs, density, 10, 100e3),
+                                   1e-6 * math.sqrt(math.log(1e4)), delta=1e-12)
+            self.assertAlmostEqual(noise.integrate_rms(freqs, density, 30, 30e3),
+                                   1e-6 * math.sqrt(math.log(1e3)), delta=1e-12)
+            self.assertAlmostEqual(noise.density_at(freqs, density, 31.6), 1e-6 / math.sqrt(31.6), delta=1e-15)
+
+    def test_rising_density(self):
+        # white noise shaped by a zero, power 1e-16 f V^2/Hz, which integrates to 0.5e-16 f^2
+        freqs = [10.0, 1e3, 1e5]
+        density = [math.sqrt(1e-16 * freq) for freq in freqs]
+        self.assertAlmostEqual(noise.integrate_rms(freqs, density, 10, 1e5),
+                               math.sqrt(0.5e-16 * (1e10 - 100)), delta=1e-12)
+
+    def test_band_outside_data(self):
+        freqs, density = self.one_over_f(20, low=10, high=1e5)
+        with self.assertRaises(sr.RecordError):
+            noise.integrate_rms(freqs, density, 5, 100e3)
+        with self.assertRaises(sr.RecordError):
+            noise.integrate_rms(freqs, density, 10, 200e3)
+        with self.assertRaises(sr.RecordError):
+            noise.density_at(freqs, density, 1e6)
+
+    def test_missing_or_garbled_file(self):
+        for name in ("noise_density_truncated.txt", "noise_density_nan.txt", "no_such_file.txt"):
+            with self.assertRaises(sr.RecordError, msg=name):
+                noise.read_density(CASES / name)
+        with tempfile.TemporaryDirectory() as folder:
+            for text in ("", "1e3 1e-7\n", "1e3 1e-7\n1e2 1e-7\n", "1e3 1e-7\n1e4 -1e-7\n",
+                         "1e3 1e-7 3\n1e4 1e-7\n", "0 1e-7\n1e4 1e-7\n"):
+                with self.assertRaises(sr.RecordError, msg=text):
+                    noise.read_density(write(folder, "bad.txt", text))
+
+    def printed(self, freqs, density, **changes):
+        found = {name: 1e9 * noise.density_at(freqs, density, freq) for freq, _, name in noise.POINTS}
+        found["integ_10_100k_uv"] = 1e6 * noise.integrate_rms(freqs, density, *noise.BAND)
+        found.update(changes)
+        return found
+
+    def test_printed_figures_against_file(self):
+        freqs, density = self.one_over_f(20, low=10, high=1e7)
+        found = self.printed(freqs, density)
+        self.assertAlmostEqual(noise.check_density(found, freqs, density), found["integ_10_100k_uv"])
+        for name in ("onoise_10k_nv", "integ_10_100k_uv"):
+            with self.assertRaises(sr.RecordError, msg=name):
+                noise.check_density(self.printed(freqs, density, **{name: 2 * found[name]}), freqs, density)
+        with self.assertRaises(sr.RecordError):
+            noise.check_density(found, freqs[:-20], density[:-20])
+
+    def test_resistor_verdict(self):
+        figures = {"rtest_nv": 15.9, "thermal_nv": 15.9, "rtest_kohm": 15.25}
+        self.assertIn("makes its thermal noise", noise.resistor_text(dict(figures, res_noise_ratio=1.0)))
+        self.assertIn("silent", noise.resistor_text(dict(figures, res_noise_ratio=0.0)))
+        self.assertIn("differs", noise.resistor_text(dict(figures, res_noise_ratio=0.5)))
+
+    def test_missing_figure(self):
+        values = {name: (1.0, 1.0, None) for name in noise.FIGURES}
+        self.assertEqual(noise.check_figures(values)["res_noise_ratio"], 1.0)
+        for name, value in (("integ_10_100k_uv", None), ("onoise_1k_nv", float("nan"))):
+            with self.assertRaises(sr.RecordError, msg=name):
+                noise.check_figures(dict(values, **{name: (value, value, None)}))
+        del values["rtest_nv"]
+        with self.assertRaises(sr.RecordError):
+            noise.check_figures(values)
 
 
 if __name__ == "__main__":

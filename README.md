@@ -90,6 +90,7 @@ Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` fo
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
 | `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a 0.8 to 1.2 mA step and back (records only) |
+| `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
 ## Records
 
@@ -101,5 +102,6 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make crossings` | `crossings.rst` | every bench but iq and ringdown at seven crossings of process, supply, temperature and passives |
 | `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
 | `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at tt, ss_cold and ff_hot |
+| `make noise` | `noise.rst`, `build/noise/noise.json` for the datasheet plot | noise at tt |
 
 The plots need matplotlib, which the targets install with pip (or Debian's python3-matplotlib) when it is missing. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the record scripts.
