@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/ldo_core.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all signoff test tools clean gds layout-png sweep crossings mismatch ringdown noise plots plot-psr plot-ringdown records-layouts test-scripts
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise plots plot-psr plot-ringdown records-layouts test-scripts
 
 all: signoff
 
@@ -13,11 +13,12 @@ RUN_BOTH = status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1
 
-signoff: gds
+signoff: python-packages gds
 	$(RUN_BOTH); exit $$status
 
-# what CI runs: both sign-offs on the built core, then the list of open items
-test: tools gds
+# what CI runs: the tests of the measurement code, both sign-offs on the built core, then the
+# list of open items
+test: tools gds test-scripts
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE_CONFIG)
 	$(RUN_BOTH); \
@@ -29,6 +30,10 @@ tools:
 	done
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing tool: klayout.db in $(PYTHON_EXE)"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+
+# the model bench and the tests import these
+python-packages:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 clean:
 	rm -rf build
@@ -69,8 +74,8 @@ ringdown: records-layouts
 noise: records-layouts
 	$(PYTHON) scripts/noise.py
 
-test-scripts:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+test-scripts: python-packages
+	$(PYTHON) -m pytest -q tests
 
 # a drawn block is simulated from its GDS, so build it first
 records-layouts:
