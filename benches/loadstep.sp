@@ -11,7 +11,7 @@ ren en0 en 1k
 xdut vin vout vref en 0 ldo
 iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m 13u 10m 20u 10m 21u 0.1m)
 
-.save v(vout)
+.save v(vout) @iload[current]
 .tran 5n 28u
 .control
 run
@@ -22,5 +22,9 @@ meas tran v_high max v(vout) from=20u to=28u
 let undershoot_mv = 1000*(v_before - v_low)
 let overshoot_mv = 1000*(v_high - v_after)
 print undershoot_mv overshoot_mv
+
+* waveforms for the datasheet, on six digits because every run folder keeps its file
+set numdgt=6
+wrdata loadstep_wave.txt v(vout) @iload[current]
 .endc
 .end

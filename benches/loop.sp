@@ -47,5 +47,9 @@ if f180 > 0
   let gm_db = -gain_180
   print gm_db
 end
+
+* curves for the datasheet, on six digits because every run folder keeps its file
+set numdgt=6
+wrdata loop_curves.txt loop_db loop_deg
 .endc
 .end

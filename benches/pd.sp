@@ -10,7 +10,7 @@ ven en0 0 pwl(0 0 1u 0 1.01u {vdd} 15u {vdd} 15.01u 0)
 ren en0 en 1k
 xdut vin vout vref en 0 ldo
 
-.save v(vout) i(vsup)
+.save v(vout) v(en) i(vsup)
 .tran 10n 60u
 .control
 run
@@ -22,5 +22,9 @@ let t_discharge_us = (t_low - 15.005u)*1e6
 let vout_off_mv = 1000*v_off
 let ivin_ua = -1e6*i_in
 print v_on t_discharge_us vout_off_mv ivin_ua
+
+* waveforms for the datasheet, on six digits because every run folder keeps its file
+set numdgt=6
+wrdata pd_wave.txt v(vout) v(en)
 .endc
 .end

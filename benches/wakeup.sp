@@ -11,7 +11,7 @@ ren en0 en 1k
 xdut vin vout vref en 0 ldo
 rload vout 0 1.5k
 
-.save v(vout)
+.save v(vout) v(en)
 .tran 5n 21u
 .control
 run
@@ -29,5 +29,9 @@ end
 let t_wake_us = (t_last - 1.005u)*1e6
 let overshoot_mv = 1000*(v_peak - v_final)
 print t_wake_us v_final overshoot_mv
+
+* waveforms for the datasheet, on six digits because every run folder keeps its file
+set numdgt=6
+wrdata wakeup_wave.txt v(vout) v(en)
 .endc
 .end
