@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/ldo_core.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all signoff test tools clean gds layout-png sweep crossings mismatch ringdown plots plot-psr plot-ringdown records-layouts test-scripts
+.PHONY: all signoff test tools clean gds layout-png sweep crossings mismatch ringdown plots plot-psr plot-ringdown records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -86,3 +86,13 @@ plot-psr:
 
 plot-ringdown:
 	@$(PLOT_PYTHON); $$py scripts/plots.py ringdown --data build/ringdown/ringdown.json --out doc/ringdown.png
+
+# DATASHEET
+# Drawn from the last sign-off run, which this target does not start. Both steps run even when one fails.
+RUN_DIR := build/signoff/ldo
+
+datasheet:
+	@$(PLOT_PYTHON); status=0; \
+	$$py scripts/datasheet.py table --run $(RUN_DIR) --out doc/datasheet/characteristics.rst || status=1; \
+	$$py scripts/datasheet.py plots --run $(RUN_DIR) --out doc/datasheet || status=1; \
+	exit $$status

@@ -1,0 +1,3 @@
+* ldo_pass
+.subckt ldo_pass VIN GATE VOUT
+.ends

@@ -1,0 +1,139 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import datasheet as ds
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def entry(row, where, value, unit="mV"):
+    return {"row": row, "where": where, "value": value, "unit": unit, "netlist": "schematic"}
+
+
+# VALUES
+
+class ValuesTests(unittest.TestCase):
+    def test_known_answer(self):
+        entries = ds.read_values(CASES / "values.csv")
+        self.assertEqual(len(entries), 8)
+        self.assertEqual(entries[0], entry("pm", "tt iload=0.0001", 50.6545, "deg"))
+        summary = ds.summarize([item for item in entries if item["row"] == "pm"])
+        self.assertEqual((summary["min"], summary["max"], summary["count"]), (48.8869, 60.8291, 4))
+        self.assertEqual(summary["typ"], "50.654 at iload=0.0001, 58.15 at iload=0.01")
+        self.assertEqual(summary["corners"], ["ff_hot", "ss_cold", "tt"])
+
+    def test_min_max_either_order(self):
+        forward = ds.read_values(CASES / "values.csv")
+        forward = [item for item in forward if item["row"] == "load_shift"]
+        backward = ds.read_values(CASES / "values_reversed.csv")
+        self.assertEqual([item["value"] for item in backward], [item["value"] for item in reversed(forward)])
+        for entries in (forward, backward):
+            summary = ds.summarize(entries)
+            self.assertEqual((summary["min"], summary["typ"], summary["max"]), (-10.465, "-6.765", -4.869))
+
+    def test_unequal_values_both_orders(self):
+        rising = [entry("x", "tt", 1.0), entry("x", "ss_cold", 2.5), entry("x", "ff_hot", 7.0)]
+        for entries in (rising, rising[::-1]):
+            summary = ds.summarize(entries)
+            self.assertEqual((summary["min"], summary["max"]), (1.0, 7.0))
+
+    def test_garbled_or_missing_column(self):
+        for name in ("values_garbled.csv", "values_short.csv", "values_no_unit.csv", "absent.csv"):
+            with self.assertRaises(ds.DatasheetError, msg=name):
+                ds.read_values(CASES / name)
+        with tempfile.TemporaryDirectory() as folder:
+            empty = Path(folder) / "values.csv"
+            empty.write_text("")
+            with self.assertRaises(ds.DatasheetError):
+                ds.read_values(empty)
+
+
+# TYPICAL
+
+class TypicalTests(unittest.TestCase):
+    def test_single_prints_and_absent(self):
+        self.assertEqual(ds.typical([entry("x", "tt", 1.5), entry("x", "ss_cold", 1.4)]), "1.5")
+        self.assertEqual(ds.typical([entry("x", "tt", 1.5), entry("x", "tt", 1.49)]),
+                         "1.5, 1.49 (in the order printed)")
+        self.assertEqual(ds.typical([entry("x", "ff_hot", 0.05)]), "not run at tt")
+
+    def test_samples_give_a_range(self):
+        entries = [entry("v", f"tt vdd={vdd} sample {sample}", 1.49 + 0.001 * sample + (vdd == 1.95) * 0.01)
+                   for vdd in (1.75, 1.95) for sample in (1, 2, 3)]
+        self.assertEqual(ds.typical(entries), "1.491 to 1.503 (6 values over 3 samples at vdd=1.75, vdd=1.95)")
+
+
+# WRDATA
+
+class WrdataTests(unittest.TestCase):
+    def test_known_columns(self):
+        times, (vout, load) = ds.read_wrdata(CASES / "wave.txt", 2)
+        self.assertEqual(times, [0.0, 1e-6, 2e-6])
+        self.assertEqual(vout, [1.5, 1.48, 1.505])
+        self.assertEqual(load, [1e-4, 1e-2, 1e-2])
+
+    def test_garbled_empty_or_wrong_count(self):
+        for name, count in (("wave_garbled.txt", 2), ("wave_scales.txt", 2), ("wave_empty.txt", 2),
+                            ("wave.txt", 3), ("wave.txt", 1), ("absent.txt", 2)):
+            with self.assertRaises(ds.DatasheetError, msg=name):
+                ds.read_wrdata(CASES / name, count)
+
+
+# NETLISTS
+
+class NetlistTests(unittest.TestCase):
+    def test_kinds(self):
+        self.assertEqual(ds.netlist_kind(CASES / "extracted"), ("extracted", ["ldo_core"]))
+        self.assertEqual(ds.netlist_kind(CASES / "schematic"), ("schematic", []))
+
+    def test_unreadable_or_empty(self):
+        with self.assertRaises(ds.DatasheetError):
+            ds.netlist_kind(CASES / "garbled")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "netlists").mkdir()
+            with self.assertRaises(ds.DatasheetError):
+                ds.netlist_kind(folder)
+
+
+# TABLE ROWS
+
+class TableTests(unittest.TestCase):
+    specs = [{"name": "load_shift", "about": "Output change", "figure": "tran.load_shift_mv",
+              "min": -8, "max": 8, "unit": "mV"},
+             {"name": "model_psr", "about": "Model against transistors", "figure": "model.psr_error_db",
+              "max": 3, "unit": "dB"},
+             {"name": "psr_gain_2m", "about": "Gain, stretch", "figure": "psr.psr_gain_2meg_db",
+              "min": 10, "unit": "dB", "stretch": True}]
+    report = {"checks": {"spec": {
+        "items": [{"name": "load_shift", "status": "fail", "text": "-10.465 mV", "pending": "bound"},
+                  {"name": "model_psr", "status": "fail", "text": "there is no [[bench]] named model yet",
+                   "pending": "not built"}],
+        "notes": ["stretch row psr_gain_2m, missed on the schematic: -1.03325 dB (at least 10) at tt"]}}}
+
+    def test_rows_missing_and_stretch(self):
+        entries = [entry("load_shift", "ff_hot", -10.465), entry("load_shift", "tt", -6.765),
+                   entry("psr_gain_2m", "tt", -1.03325, "dB")]
+        rows = ds.table_rows(self.specs, entries, self.report, ("extracted", ["ldo_core"]))
+        shift, model, gain = rows
+        self.assertEqual((shift["min"], shift["typ"], shift["max"]), ("-10.465", "-6.765", "-6.765"))
+        self.assertEqual((shift["limit"], shift["kind"], shift["status"]), ("-8 to 8", "extracted", "missed, pending"))
+        self.assertEqual((model["min"], model["typ"], model["max"], model["kind"]), ("", "", "", "model"))
+        self.assertEqual(model["status"], "not measured (there is no [[bench]] named model yet), pending")
+        self.assertEqual((gain["status"], gain["limit"]), ("missed (stretch)", "at least 10"))
+
+    def test_unknown_row_unit_or_status(self):
+        kind = ("schematic", [])
+        with self.assertRaises(ds.DatasheetError):
+            ds.table_rows(self.specs, [entry("other", "tt", 1.0)], self.report, kind)
+        with self.assertRaises(ds.DatasheetError):
+            ds.table_rows(self.specs, [entry("load_shift", "tt", 1.0, "V")], self.report, kind)
+        with self.assertRaises(ds.DatasheetError):
+            ds.table_rows(self.specs, [], {"checks": {"spec": {"items": [], "notes": []}}}, kind)
+
+
+if __name__ == "__main__":
+    unittest.main()
