@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/ldo_core.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise plots plot-psr plot-ringdown records-layouts test-scripts
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -74,6 +74,10 @@ ringdown: records-layouts
 noise: records-layouts
 	$(PYTHON) scripts/noise.py
 
+model-record: records-layouts python-packages
+	$(PYTHON) scripts/model_record.py --jobs $(JOBS)
+	$(MAKE) --no-print-directory plot-model
+
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
 
@@ -87,10 +91,23 @@ PLOT_PYTHON = py=$(PYTHON); $$py -c 'import matplotlib' 2>/dev/null \
 	|| $$py -m pip install --quiet matplotlib \
 	|| { apt-get update -qq && apt-get install -y -qq python3-matplotlib && py=/usr/bin/python3; }
 
-plots: plot-psr plot-ringdown
+plots: plot-psr plot-ringdown plot-model
 
 plot-psr:
 	@$(PLOT_PYTHON); $$py scripts/plots.py psr --data build/sweep/psr_curves.json --out doc/psr_curves.png
 
 plot-ringdown:
 	@$(PLOT_PYTHON); $$py scripts/plots.py ringdown --data build/ringdown/ringdown.json --out doc/ringdown.png
+
+plot-model:
+	@$(PLOT_PYTHON); $$py scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
+
+# DATASHEET
+# Drawn from the last sign-off run, which this target does not start. Both steps run even when one fails.
+RUN_DIR := build/signoff/ldo
+
+datasheet:
+	@$(PLOT_PYTHON); status=0; \
+	$$py scripts/datasheet.py table --run $(RUN_DIR) --out doc/datasheet/characteristics.rst || status=1; \
+	$$py scripts/datasheet.py plots --run $(RUN_DIR) --out doc/datasheet || status=1; \
+	exit $$status

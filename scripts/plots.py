@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 STYLES = {"macro": ("-", 1.6), "without ldo_psrcap": ("-", 1.1), "without Cff": ("-", 1.1),
-          "without either": ("--", 1.1)}
+          "without either": ("--", 1.1), "transistors 10 mA": ("--", 1.6)}
 
 
 def load(path):
