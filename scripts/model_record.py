@@ -8,7 +8,8 @@ import simrecords as sr
 CORNER = "tt"
 LOADS = [(1e-4, "0.1 mA", "0.0001"), (1e-3, "1 mA", "0.001"), (1e-2, "10 mA", "0.01")]
 SUPPLIES = ["1.8", "1.95"]
-POINTS_HZ = [1e4, 1e5, 1e6, 2e6, 5e6, 1e7, 3.16e7, 1e8]
+FIT_LIMIT_HZ = 1e7  # top of the bench's fitting bands
+POINTS_HZ = [10 ** (step / 10) for step in (40, 50, 60, 63, 67, 70, 75, 80)]  # points of the 20-a-decade sweep
 PARAMETERS = [("pass_gm_ms", "pass gm (mS)", 1), ("pass_gds_ms", "pass gds (mS)", 2),
               ("cg_pf", "CG (pF)", 2), ("cpg_pf", "Cpg (pF)", 2), ("cff_pf", "Cff (pF)", 2),
               ("cc_pf", "Cc (pF)", 2), ("amp_gm_us", "beta Gm (uS)", 0), ("amp_pole_mhz", "its pole (MHz)", 1),
@@ -102,6 +103,13 @@ def main():
     for _, label, _ in LOADS:
         header += [f"model {label}", f"transistors {label}"]
     text += sr.rst_table(header, rows) + "\n"
+    inside, outside = [], []
+    for _, label, _ in LOADS:
+        for freq, model, transistor in zip(*curves[label]):
+            (inside if freq <= FIT_LIMIT_HZ * 1.001 else outside).append(abs(model - transistor))
+    text += (f"From 10 kHz to 10 MHz the model is within {max(inside):.1f} dB of the transistors at every "
+             f"load. Above 10 MHz, where the fits no longer apply, the difference reaches "
+             f"{max(outside):.1f} dB.\n\n")
     text += (".. image:: ../model_rejection.png\n\n"
              "The curves are drawn by ``make plot-model`` (scripts/plots.py) from the same run.\n\n")
 
