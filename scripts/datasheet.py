@@ -1,8 +1,11 @@
 import argparse
 import csv
+import hashlib
 import json
 import math
+import os
 import re
+import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -110,6 +113,49 @@ def run_text(run, report, kind):
     cells = ", ".join(kind[1])
     netlist = f"{cells} extracted" if kind[0] == "extracted" else "all blocks on their schematics"
     return f"signoff run signoff/{report['name']}.toml in {run} (SIGNOFF {report['verdict']}), {netlist}"
+
+
+# PROVENANCE
+
+def changed_inputs(report):
+    """Inputs of the run whose files in the checkout are missing or differ from the run's digests."""
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        path = sr.ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def ngspice_version():
+    try:
+        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except OSError:
+        raise DatasheetError("ngspice is not on the PATH") from None
+    found = re.search(r"ngspice-\S+", text)
+    if not found:
+        raise DatasheetError(f"ngspice -v printed no version: {text.strip()[:200]}")
+    return found[0]
+
+
+def kit_version():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / ".config" / "nodeinfo.json"
+    try:
+        info = json.loads(path.read_text())
+        return (f"sky130A of open_pdks {info['build']['open_pdks']}, "
+                f"sky130_fd_pr {info['reference']['sky130_fd_pr'][:12]}")
+    except (OSError, ValueError, KeyError) as error:
+        raise DatasheetError(f"{path} gives no kit version: {error}") from None
+
+
+def provenance_text(run, report):
+    changed = changed_inputs(report)
+    if changed:
+        raise DatasheetError(f"the run in {run} was made on other files than the checkout: "
+                             + ", ".join(changed))
+    return (f"The figures come from ``signoff run signoff/{report['name']}.toml`` (signoff "
+            f"{report.get('version', 'of unknown version')}), whose inputs match commit {sr.commit_text()}, "
+            f"simulated with {ngspice_version()} on the kit {kit_version()}.")
 
 
 # SUMMARY
@@ -258,7 +304,7 @@ def write_table(run, out, config):
               "with their count. A row's netlist is extracted when it "
               f"ran with {extracted} from the layout and the other blocks from their schematics, and model when "
               "its figure comes from the model bench. A row with no value has not been measured in this run.",
-              ""]
+              "", provenance_text(run, report), ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))

@@ -137,3 +137,20 @@ class TableTests(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# PROVENANCE
+
+class ProvenanceTests(unittest.TestCase):
+    def test_changed_inputs(self):
+        source = "tests/cases/datasheet/values.csv"
+        digest = ds.hashlib.sha256((ds.sr.ROOT / source).read_bytes()).hexdigest()
+        self.assertEqual(ds.changed_inputs({"inputs": {source: digest}}), [])
+        self.assertEqual(ds.changed_inputs({"inputs": {source: "0" * 64}}), [source])
+        self.assertEqual(ds.changed_inputs({"inputs": {"tests/cases/no_such_file": digest}}),
+                         ["tests/cases/no_such_file"])
+
+    def test_run_on_other_files_fails(self):
+        report = {"name": "ldo", "inputs": {"tests/cases/no_such_file": "0" * 64}}
+        with self.assertRaises(ds.DatasheetError):
+            ds.provenance_text("build/signoff/ldo", report)
