@@ -4,6 +4,17 @@ CORE_CONFIG := signoff/ldo_core.toml
 PYTHON ?= python3
 JOBS ?= 3
 
+# SET-UP
+# The kit comes with the machine. The layout script needs a Python with klayout.db, and PyPI's
+# klayout wheel in a venv of the build folder stands in where none has it.
+PDK_ROOT ?= $(if $(wildcard /opt/pdk/sky130A),/opt/pdk)
+export PDK_ROOT
+KLAYOUT_PYTHON := $(shell for python in $(PYTHON_EXE) python3 /opt/eda/bin/python3; do \
+	$$python -c 'import klayout.db' 2>/dev/null && command -v $$python && break; done)
+VENV_PYTHON := build/venv/bin/python
+override PYTHON_EXE := $(or $(KLAYOUT_PYTHON),$(abspath $(VENV_PYTHON)))
+export PYTHON_EXE
+
 .PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
 
 all: signoff
@@ -13,7 +24,7 @@ RUN_BOTH = status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1
 
-signoff: python-packages gds
+signoff: tools python-packages gds
 	$(RUN_BOTH); exit $$status
 
 # what CI runs: the tests of the measurement code, both sign-offs on the built core, then the
@@ -24,7 +35,7 @@ test: tools gds test-scripts
 	$(RUN_BOTH); \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-tools:
+tools: $(if $(KLAYOUT_PYTHON),,$(VENV_PYTHON))
 	@for tool in $(SIGNOFF) ngspice; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
@@ -38,13 +49,16 @@ python-packages:
 clean:
 	rm -rf build
 
+$(VENV_PYTHON):
+	python3 -m venv build/venv
+	$(VENV_PYTHON) -m pip install --quiet klayout
+
 # LAYOUT
-PYTHON_EXE ?= python3
 CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp
 
 gds: build/gds/ldo_core.gds
 
-build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS)
+build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS) | $(if $(KLAYOUT_PYTHON),,$(VENV_PYTHON))
 	$(PYTHON_EXE) layout/ldo_core.py
 
 # picture for the notes, committed
