@@ -1,0 +1,105 @@
+cosrail-ldo datasheet
+=====================
+
+cosrail-ldo is a capacitor-less low-dropout regulator, a hard macro on SKY130 that makes 1.5 V at up to 10 mA from a 1.8 V rail. It feeds the clock and analog domain of a microcontroller whose digital core shares the rail, so supply rejection at 1 MHz is its main figure. The load capacitor (20 pF of MIM) is inside the macro, and the 0.9 V reference comes from outside.
+
+The pass device is a 4 mm pfet_01v8. Its gate is held on VIN by the loop, by a capacitor from the gate to VIN (ldo_psrcap), and by Cff, which injects VIN into the source of the compensator's common-gate stage so that the gate moves slightly more than VIN and cancels most of the pass gds (gate-node cancellation). The error amplifier, the compensator and the divider (ldo_core) are drawn and extracted. The pass device, the capacitors and the bias generator are schematic with estimated wire loads.
+
+.. code-block:: text
+
+      VIN ──┬─────────────┬─────────────────────┬────────────────┐
+            │             │                ldo_psrcap       ldo_pass
+        ldo_bias     ldo_erramp  OUT ───────────┴──── GATE ──────┤
+        EN ─┤        FB ── INP      BAL ── ldo_comp INJ ── GATE  ├── VOUT ── ldo_cout (20 pF)
+            │      VREF ── INN                 │ X               │
+            │NBIAS ────┘              ldo_ccap: Cc from VOUT,    │
+            │                         Cff from VIN into X        │
+            │                       ldo_divider: VOUT to FB ─────┘
+            └─ start-up, gate pull-up and VOUT pull-down, released by EN
+
+Pins
+----
+
+=====  =========  ===============================================================
+Pin    Direction  Function
+=====  =========  ===============================================================
+VIN    supply     input supply, 1.75 to 1.95 V
+VOUT   output     regulated 1.5 V, pulled low in power-down
+VREF   input      0.9 V reference, high impedance (a 10 kOhm source is assumed)
+EN     input      enable, 1.8 V CMOS level on the VIN rail, high to regulate
+VSS    ground
+=====  =========  ===============================================================
+
+Operating conditions
+--------------------
+
+======================  ========================================================
+Condition               Range
+======================  ========================================================
+Supply at VIN           1.75 to 1.95 V, through 0.5 ohm
+Temperature             -40 to 85 C
+Load current            0.1 to 10 mA (stability shown with an ideal current sink)
+Reference               0.9 V through 10 kOhm
+External capacitance    none needed
+======================  ========================================================
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), with ldo_core extracted. The output voltage runs 30 fixed-seed mismatch samples at every corner. The table below and its last paragraph are generated from the sign-off run by ``make datasheet`` (scripts/datasheet.py).
+
+.. include:: datasheet/characteristics.rst
+
+The following figures are records rather than rows. Each is on the extracted core.
+
+- Output noise at 10 mA, tt: 674 nV/rtHz at 1 kHz, 109 nV/rtHz at 100 kHz and 69.5 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
+- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 38.1 to 43.8 dB at 1.8 V, and phase margin at 0.1 mA 47.3 to 53.5 degrees (``make mismatch``, doc/records/mismatch.rst).
+- Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 36.3 dB or more and phase margin 48.5 degrees or more (``make crossings``, doc/records/crossings.rst).
+- The small-signal model agrees with the transistors within 0.7 dB at 1 MHz at 0.1, 1 and 10 mA, and within 3.9 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
+
+Typical curves
+--------------
+
+The curves are drawn by ``make datasheet`` from the run folders of the same sign-off run, at tt, and the noise density from the noise record. Each caption names its run.
+
+.. image:: datasheet/psr.png
+
+Supply rejection of the macro, without ldo_psrcap, and with Cff returned to a quiet copy of VIN. The gate capacitor costs about 1.5 dB near 2 MHz, because the loop and the source ratio of the compensator already hold the gate on VIN, while Cff adds 6.3 dB at 1 MHz.
+
+.. image:: datasheet/loop.png
+
+Loop gain and phase with an ideal current-sink load at 0.1, 1 and 10 mA. At 10 mA the gain dips to about 3 dB near 18 MHz with the phase near -80 degrees before it crosses at 119 MHz.
+
+.. image:: datasheet/noise.png
+
+.. image:: datasheet/loadstep.png
+
+Load step from 0.1 to 10 mA and back, with 1 us edges.
+
+.. image:: datasheet/wakeup.png
+
+Wake-up from EN at 1.5 kOhm (1 mA).
+
+.. image:: datasheet/pd.png
+
+Power-down discharge after EN falls, with no load.
+
+.. image:: datasheet/startup.png
+
+Start-up from a 100 us supply ramp with EN high.
+
+Layout
+------
+
+.. image:: ldo_core_layout.png
+
+The drawn core is 100.9 um by 116.2 um (11721 um2) with 114 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
+
+Open items
+----------
+
+- The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.5 mV at ff_hot_rchigh and -8.7 mV at ff_hot, and -8.6 mV at tt, 85 C. At light load the amplifier's offset moves with the gate voltage. Six attempts are recorded in the design failures, and the row stays in the pending list.
+- The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.5 dB.
+- signoff labels the rows "on the schematic" and writes netlist=schematic in values.csv when ldo_core runs from its extraction. The netlist column above is taken from the run's netlists instead.
+- The pair's drain voltage is checked on the schematic only, because probes inside the drawn core void a run.
+- The output voltage is untrimmed, and the macro is specified to 10 mA.

@@ -38,12 +38,12 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 4 signoff/ldo.toml` of the commit that last changed this table. Every figure is on the extracted core, although signoff labels the rows "on the schematic" (a tool finding in `signoff/pending`).
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table. Every transistor figure is on the extracted core, although signoff labels the rows "on the schematic" (a tool finding in `signoff/pending`). The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.5195 V (least 1.4842 V) | ff_hot, 1.95 V | met, extracted core |
-| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 34.9 dB | ff_hot, 1.8 V | met, extracted core |
+| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 36.3 dB | ff_hot, 1.8 V | met, extracted core |
 | Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 48.7 deg | ff_hot_rchigh, 0.1 mA | met, extracted core |
 | Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 48.7 deg | ff_hot_rchigh, 0.1 mA | met, extracted core |
 | Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 271.9 mV | ff_hot_rchigh | met, extracted core |
@@ -53,13 +53,23 @@ Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V
 | Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.5052 V | tt | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.5111 V | ff_hot_rchigh | met, extracted core |
 | Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.5077 V | ff_hot_rchigh | met, extracted core |
-| Model against transistors, rejection at 1 MHz | 3 dB max | | | not built |
-| Rejection at 1 MHz, stretch | 30 dB min | 34.9 dB | ff_hot, 1.8 V | met, extracted core |
-| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.03 dB | tt | missed, extracted core |
+| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.51 dB | ff_hot_rchigh, 1.95 V | met, model against extracted core |
+| Rejection at 1 MHz, stretch | 30 dB min | 36.3 dB | ff_hot, 1.8 V | met, extracted core |
+| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.48 dB | tt | missed, extracted core |
 
 The project adds three rows of its own. The output falls to 0.1 V within 0.43 us of EN falling and sits below 0.012 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -8.7 mV at ff_hot and -10.5 mV at ff_hot_rchigh, outside the 8 mV bound. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
-Everything that is missed or not built yet stands in `signoff/pending`, with its reason.
+Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
+
+Everything that is missed or not built yet stands in `signoff/pending`, with its reason. The datasheet, `doc/datasheet.rst`, gives the characteristics from the same run, the typical curves and the open items.
+
+## Model
+
+`model/ldo_model.py` gives the output voltage from the divider ratio, the amplifier's input offset and the DC loop conductance, and the supply rejection
+
+    vout/vin = (gds - gm (Cff - Cpg)/CG) / (gds + j w Cout + gm A(jw) beta)
+
+from the pass gm and gds, the gate admittance with ldo_psrcap, Cff through the common gate's share, Cpg from the open-loop gate-to-VIN ratio, the amplifier's transconductance and pole, Cc and the common-gate gm. The command bench `model` (benches/model.py with the fixtures of benches/model.sp) simulates the blocks through signoff's header and netlist at each corner, fits the parameters, simulates the transistor rejection in the same run and prints psr_model_db, psr_transistor_db and psr_error_db, which the model_psr row holds to 3 dB. It also prints the model's output voltage at 0.1 mA against the transistors' as a record. `make model-record` runs it at 0.1, 1 and 10 mA (doc/records/model.rst, doc/model_rejection.png).
 
 ## Sign-off
 
@@ -69,14 +79,9 @@ The limits are the specification's, in `signoff/ldo.limits.toml` and `signoff/ld
 
 ## Use
 
-On a fresh machine with the kit and `signoff`, two commands do the whole set-up and check it:
+On a fresh machine with the kit and `signoff`, `make` and `make test` do the whole set-up, once make itself is installed (`apt-get install -y make`). They take the kit from `/opt/pdk` when `PDK_ROOT` is not set, use the first Python with klayout.db (`PYTHON_EXE`, `python3`, `/opt/eda/bin/python3`) or else install PyPI's klayout into `build/venv`, and install numpy and pytest with pip when they are missing. `make tools` checks the set-up alone.
 
-```
-apt-get update && apt-get install -y make
-make tools
-```
-
-Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, builds the GDS, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 38 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+`make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 38 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
@@ -90,6 +95,7 @@ Then `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` fo
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
 | `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a 0.8 to 1.2 mA step and back (records only) |
+| `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, vout_model_v and vout_transistor_v at 0.1 mA |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
 ## Records
@@ -103,5 +109,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
 | `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at tt, ss_cold and ff_hot |
 | `make noise` | `noise.rst`, `build/noise/noise.json` for the datasheet plot | noise at tt |
+| `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
+| `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 
-The plots need matplotlib, which the targets install with pip (or Debian's python3-matplotlib) when it is missing. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the record scripts.
+The plots need matplotlib, which the targets install with pip (or Debian's python3-matplotlib) when it is missing. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first.
