@@ -68,7 +68,7 @@ Supply rejection of the macro, without ldo_psrcap, and with Cff returned to a qu
 
 .. image:: datasheet/loop.png
 
-Loop gain and phase with an ideal current-sink load at 0.1, 1 and 10 mA. At 10 mA the gain dips to about 3 dB near 18 MHz with the phase near -80 degrees before it crosses at 119 MHz.
+Loop gain and phase with an ideal current-sink load at 0.1, 1 and 10 mA. At 10 mA the gain dips to 3.0 dB near 18 MHz, with the phase at -83 degrees, before it crosses at 119 MHz.
 
 .. image:: datasheet/noise.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 4 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) close the table. The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 6 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +106,20 @@ The plan was reviewed before any design work, against the specification, by read
      - The rejection at 1 MHz is what the loop makes of the supply path, and the loop gain is budgeted on a resistor load.
      - serious
      - The loop gain at 1 MHz, 10 mA is budgeted on the sink-loaded bench. Cff and the source ratio in ldo_comp both cancel part of the pass gds at the gate.
-     - ``loop`` at 10 mA: loop_1meg_db 41.1 dB at tt, 38.2 to 42.8 dB over the corners. psr_1m row: worst 34.9 dB (ff_hot, 1.8 V), 37.6 dB at ss_cold and 39.0 dB at tt, 1.8 V. ``psr`` prints the rejection with Cff taken off VIN: Cff adds 2.4 to 10.1 dB at 1 MHz. ``make crossings`` (doc/records/crossings.rst): psr_1m at least 34.9 dB at seven crossings. ``make mismatch`` (doc/records/mismatch.rst): 37.0 to 40.8 dB over 30 samples at tt, 1.8 V.
+     - ``loop`` at 10 mA: loop_1meg_db 41.1 dB at tt, 38.2 to 42.8 dB over the corners. psr_1m row: worst 36.3 dB (ff_hot, 1.8 V), 38.2 dB at ss_cold and 40.9 dB at tt, 1.8 V. ``psr`` prints the rejection with Cff taken off VIN: Cff adds 1.9 to 12.1 dB at 1 MHz. ``make crossings`` (doc/records/crossings.rst): psr_1m at least 36.3 dB at seven crossings. ``make mismatch`` (doc/records/mismatch.rst): 38.1 to 43.8 dB over 30 samples at tt, 1.8 V.
    * - R17
      - The gate capacitance to nodes other than VIN is larger than planned, so the null of the gds sits mostly on it, and Cff set at one corner misses it at another.
      - serious
      - Cff is chosen at the worst corner with the extracted core in place. The rejection also rests on the count of the PMOS source units, which the layout keeps exact by drawing them and their diode as identical 4 um units.
-     - psr rows at every corner on the extracted core (above). ``make sweep`` (doc/records/psrcap_sweep.rst) records Cff from 0 to 1.5 times its value. The model_psr row is not built yet and stands in the pending list.
+     - psr rows at every corner on the extracted core (above). ``make sweep`` (doc/records/psrcap_sweep.rst) records Cff from 0 to 1.5 times its value. The model takes Cpg from the simulated open-loop gate-to-VIN ratio at each corner, so the wire, the pass overlap and the extracted GATE net are in it (0.93 to 1.30 pF, 0.09 to 0.13 of CG at 10 mA). model_psr row: 0.17 to 0.51 dB at every corner and supply. ``make model-record`` (doc/records/model.rst): within 0.7 dB at 1 MHz at 0.1, 1 and 10 mA, tt.
+   * - M1
+     - The psr bench fed its three copies of the regulator from one VREF node behind 10 kOhm. The pair couples VIN into that node, so the macro's figure carried the other copies' ripple.
+     - minor
+     - Each copy has its own reference and enable. The figure rose by 1.9 dB at tt, 1.8 V, so the bench had been pessimistic. The records that use the bench were run again.
+     - psr_1m row (above); the model bench's own closed-loop copy agrees with the psr bench to the printed digit (40.889 dB at tt, 1.8 V).
+   * - M2
+     - At 10 mA the loop gain falls to 1.2 to 6.3 dB near 14 to 21 MHz and rises again before it crosses at 100 to 126 MHz, where the pm row reads it. A slightly lower gain there would add crossings.
+     - minor
+     - None needed. The phase at the dip is -69 to -87 degrees, so a crossing there would have 93 degrees of margin or more, and the phase stays above -149 degrees from 1 MHz up to the crossing.
+     - ``loop`` curves at 10 mA (loop_curves.txt of each run folder, drawn in the datasheet); pm row 58.2 degrees at tt, 10 mA.
 

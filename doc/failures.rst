@@ -112,6 +112,19 @@ Before the changes below the output fell by 8.4 mV from 0.1 to 10 mA at tt and 1
 
 The row stays in the pending list with its figures.
 
+Benches and the model
+---------------------
+
+Copies of the regulator sharing a reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The psr bench compared three copies of the regulator, all with AC on their supplies, but fed them from one VREF node behind 10 kOhm and one EN node. The input pair couples VIN into VREF, so each copy saw the ripple of all three at its reference, and the macro read 39.0 dB at tt, 1.8 V instead of 40.9 dB on the extracted core. The model bench showed it first, because its own closed-loop copy read 1.9 dB more than the psr bench. Every copy now has its own reference and enable. The bench had been pessimistic, so no row was met through it. The records that use the psr bench (crossings, mismatch, capacitor sweep) were run again, and the sweep keeps the same capacitors.
+
+Model fixtures with VIN behind 0.5 ohm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In single model bench runs on the extracted core, the first model read 0.7 to 2.2 dB more rejection than the transistors (2.2 dB at ff_hot_rchigh, 1.95 V). Its fixtures for the gate admittance, the amplifier and the common gate took VIN as AC ground, but VIN sat behind the bench's 0.5 ohm, and the pass current of each fixture moved it. In the common-gate fixture that moved the gate by 5 % of its response to Cff, so the fitted Cff share was 5 % high and the numerator came out too small. Those fixtures now hold VIN on 1 F as well, and the model agrees within 0.17 to 0.51 dB at every corner.
+
 Budgets missed
 --------------
 
@@ -125,7 +138,7 @@ The budgets of the architecture plan are aims. These are the ones that the prese
      - Reached
    * - Cancellation by Cff at 1 MHz, 10 mA
      - 7 dB at every corner and supply
-     - 2.4 dB at ss_cold and 4.9 dB at ff_hot, 1.8 V, up to 10.1 dB elsewhere. The count of PMOS source units cancels the rest, and the rejection is 34.9 dB or more.
+     - 1.9 dB at ss_cold and 5.4 dB at ff_hot, 1.8 V, up to 12.1 dB elsewhere. The count of PMOS source units cancels the rest, and the rejection is 36.3 dB or more.
    * - Undershoot, tt
      - 150 mV
      - 233 mV (271.9 mV at ff_hot_rchigh against the 300 mV limit)
