@@ -1,5 +1,3 @@
-"""Command bench of the model: fits it at the corner and holds it to the transistors."""
-
 import os
 import re
 import subprocess
@@ -161,6 +159,8 @@ def figures(op, freqs, vectors, params, iload):
     model_1m = float(at_frequency(freqs, model_db, FIGURE_HZ))
     transistor_1m = float(at_frequency(freqs, transistor_db, FIGURE_HZ))
     gate_ratio = at_frequency(freqs, vectors["gate_open"], FIGURE_HZ)
+    cff_simulated = at_frequency(freqs, vectors["gate_open_cff"], FIGURE_HZ) - gate_ratio
+    cff_modelled = at_frequency(freqs, lm.cff_injection(params, freqs), FIGURE_HZ) / params.cg
 
     ratio = op["vout_load"] / op["fb_load"] - 1
     offset = op["fb_load"] - op["vref_load"]
@@ -177,6 +177,8 @@ def figures(op, freqs, vectors, params, iload):
         "cg_pf": params.cg * 1e12,
         "cpg_pf": float(np.real(lm.cpg(params, gate_ratio))) * 1e12,
         "cff_pf": params.cff * 1e12,
+        "cff_gate_model": float(abs(cff_modelled)),
+        "cff_gate_transistor": float(abs(cff_simulated)),
         "cc_pf": params.cc * 1e12,
         "cpsr_pf": params.cpsr * 1e12,
         "amp_gm_us": params.gm_amp * 1e6,

@@ -19,7 +19,7 @@ rena enablea ena 1k
 xa vina outa vrefa ena 0 ldo
 iloada outa 0 {iload}
 
-* CLOSED LOOP AT 0.1 MA
+* CLOSED LOOP AT LIGHT LOAD
 vsupl supl 0 dc {vdd}
 rsupl supl vinl 0.5
 vrefl refl 0 {vref}

@@ -1,5 +1,3 @@
-"""Small-signal and DC model of the regulator, in the terms of the architecture plan."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -165,7 +165,8 @@ def fake_sweep(p, transistor_offset_db):
     x_admittance = gm_cg + p.g_x + 1j * omega * p.c_x
     ratio = lm.rejection(p, FREQS, gate_open) * 10 ** (-transistor_offset_db / 20)
     vectors = {
-        "rejection": 1 / ratio, "gate_open": gate_open, "gate_open_cff": gate_open,
+        "rejection": 1 / ratio, "gate_open": gate_open,
+        "gate_open_cff": gate_open + lm.cff_injection(p, FREQS) / p.cg,
         "gate_admittance": gate_admittance, "amp_gm": lm.amplifier(p, FREQS),
         "x_admittance": x_admittance, "cg_current": gm_cg / x_admittance,
         "out_admittance": p.g_out + 1j * omega * p.c_out,
@@ -188,6 +189,8 @@ def test_fit_recovers_parameters_and_error_in_either_order(offset_db):
     assert values["psr_error_db"] == pytest.approx(1.5, abs=1e-6)
     assert values["psr_transistor_db"] - values["psr_model_db"] == pytest.approx(offset_db, abs=1e-6)
     assert values["divider_ratio"] == pytest.approx(1.4984 / 0.89904 - 1)
+    assert values["cff_gate_model"] == pytest.approx(values["cff_gate_transistor"], rel=1e-6)
+    assert values["cff_gate_model"] == pytest.approx(p.cff / p.cg, rel=0.1)
 
 
 def fake_ngspice(folder, script):

@@ -95,7 +95,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
 | `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a 0.8 to 1.2 mA step and back (records only) |
-| `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, vout_model_v and vout_transistor_v at 0.1 mA |
+| `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, the gate step from Cff in the model and the transistors (cff_gate_model, cff_gate_transistor), vout_model_v and vout_transistor_v at 0.1 mA |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
 ## Records
