@@ -81,7 +81,7 @@ The limits are the specification's, in `signoff/ldo.limits.toml` and `signoff/ld
 
 On a fresh machine with the kit and `signoff`, `make` and `make test` do the whole set-up, once make itself is installed (`apt-get install -y make`). They take the kit from `/opt/pdk` when `PDK_ROOT` is not set, use the first Python with klayout.db (`PYTHON_EXE`, `python3`, `/opt/eda/bin/python3`) or else install PyPI's klayout into `build/venv`, and install numpy and pytest with pip when they are missing. `make tools` checks the set-up alone.
 
-`make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 38 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+`make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 40 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
