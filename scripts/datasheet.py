@@ -58,31 +58,10 @@ def read_values(path):
 
 def read_wrdata(path, count):
     """Scale and `count` vectors of an ngspice wrdata file, whose lines hold x y pairs, one per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    scale, vectors = [], [[] for _ in range(count)]
-    for line, text in enumerate(path.read_text().splitlines(), 1):
-        if not text.strip():
-            continue
-        try:
-            columns = [float(item) for item in text.split()]
-        except ValueError:
-            raise DatasheetError(f"{path}:{line}: not a row of numbers") from None
-        if len(columns) != 2 * count:
-            raise DatasheetError(f"{path}:{line}: {len(columns)} columns where {count} x y pairs give {2 * count}")
-        if not all(math.isfinite(item) for item in columns):
-            raise DatasheetError(f"{path}:{line}: a value is not finite")
-        if any(x != columns[0] for x in columns[2::2]):
-            raise DatasheetError(f"{path}:{line}: the vectors are not on one scale")
-        scale.append(columns[0])
-        for vector, value in zip(vectors, columns[1::2]):
-            vector.append(value)
-    if len(scale) < 2:
-        raise DatasheetError(f"{path} holds fewer than two points")
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise DatasheetError(f"{path}: the scale does not rise")
-    return scale, vectors
+    try:
+        return sr.read_wrdata(path, count)
+    except sr.RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def netlist_kind(run):

@@ -20,21 +20,7 @@ PARAMETERS = [("pass_gm_ms", "pass gm (mS)", 1), ("pass_gds_ms", "pass gds (mS)"
 
 def read_curves(path):
     """Frequency, model and transistor rejection in dB from the bench's model_curves.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise sr.RecordError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("#") or not line.strip():
-            continue
-        try:
-            freq, model, transistor = (float(item) for item in line.split())
-        except ValueError:
-            raise sr.RecordError(f"{path}:{number}: expected a frequency and two levels in dB") from None
-        rows.append((freq, model, transistor))
-    if len(rows) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise sr.RecordError(f"{path}: fewer than two points, or frequencies not rising")
-    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+    return sr.read_columns(path, 3)
 
 
 def at(freqs, values, frequency):

@@ -28,23 +28,9 @@ THERMAL_TOLERANCE = 0.05  # resistor density against sqrt(4kTR)
 
 def read_density(path):
     """Frequencies (Hz) and output noise density (V/rtHz) from ngspice's wrdata of onoise_spectrum."""
-    path = Path(path)
-    if not path.is_file():
-        raise sr.RecordError(f"{path} is missing")
-    freqs, density = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            freq, value = (float(item) for item in line.split())
-        except ValueError:
-            raise sr.RecordError(f"{path}:{number}: expected a frequency and a density") from None
-        if not (math.isfinite(freq) and math.isfinite(value)) or freq <= 0 or value < 0:
-            raise sr.RecordError(f"{path}:{number}: frequency {freq!r} or density {value!r} out of range")
-        freqs.append(freq)
-        density.append(value)
-    if len(freqs) < 2 or any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
-        raise sr.RecordError(f"{path}: fewer than two points, or frequencies not rising")
+    freqs, density = sr.read_columns(path, 2)
+    if freqs[0] <= 0 or min(density) < 0:
+        raise sr.RecordError(f"{path}: a frequency of zero or below, or a negative density")
     return freqs, density
 
 

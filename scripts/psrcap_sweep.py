@@ -124,22 +124,8 @@ def size_text(size):
 
 def read_curves(path):
     """Frequencies and the bench's three rejection curves (macro, ldo_reg, without Cff)."""
-    freqs, curves = [], ([], [], [])
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            columns = [float(item) for item in line.split()]
-        except ValueError:
-            raise sr.RecordError(f"{path}:{number}: not a row of numbers") from None
-        if len(columns) != 6 or not columns[0] == columns[2] == columns[4]:
-            raise sr.RecordError(f"{path}:{number}: expected three (f, psr) pairs on one frequency")
-        freqs.append(columns[0])
-        for curve, value in zip(curves, columns[1::2]):
-            curve.append(value)
-    if len(freqs) < 2 or any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
-        raise sr.RecordError(f"{path}: frequencies missing or not rising")
-    return freqs, curves
+    freqs, curves = sr.read_wrdata(path, 3)
+    return freqs, tuple(curves)
 
 
 def at_frequency(freqs, values, freq):

@@ -12,19 +12,7 @@ WINDOW_S = 0.6e-6
 
 
 def read_wave(path):
-    times, volts = [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            time, volt = (float(item) for item in line.split())
-        except ValueError:
-            raise sr.RecordError(f"{path}:{number}: expected a time and a voltage") from None
-        times.append(time)
-        volts.append(volt)
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise sr.RecordError(f"{path}: times missing or not rising")
-    return times, volts
+    return sr.read_columns(path, 2)
 
 
 def main():

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -135,6 +136,40 @@ def figures_at(figures, bench, where):
         return figures[(bench, where, False)]
     except KeyError:
         raise RecordError(f"{bench} printed no figures at {where}") from None
+
+
+# TEXT TABLES
+
+def read_columns(path, count):
+    """Columns of a table of `count` numbers a line, whose first column rises."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            row = [float(item) for item in line.split()]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != count:
+            raise RecordError(f"{path}:{number}: {len(row)} numbers where {count} are expected")
+        if not all(math.isfinite(value) for value in row):
+            raise RecordError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
+    if len(rows) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise RecordError(f"{path}: fewer than two rows, or the first column does not rise")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_wrdata(path, count):
+    """Scale and `count` real vectors of an ngspice wrdata file, whose lines hold x y pairs."""
+    columns = read_columns(path, 2 * count)
+    scale = columns[0]
+    if any(columns[2 * index] != scale for index in range(1, count)):
+        raise RecordError(f"{path}: the vectors are not on one scale")
+    return scale, columns[1::2]
 
 
 def netlists(out):
