@@ -155,12 +155,12 @@ def fit(op, freqs, vectors):
 
 def figures(op, freqs, vectors, params, iload):
     model_db = lm.rejection_db(params, freqs, vectors["gate_open"])
-    transistor_db = -20 * np.log10(np.abs(1 / vectors["rejection"]))
+    transistor_db = 20 * np.log10(np.abs(vectors["rejection"]))
     model_1m = float(at_frequency(freqs, model_db, FIGURE_HZ))
     transistor_1m = float(at_frequency(freqs, transistor_db, FIGURE_HZ))
     gate_ratio = at_frequency(freqs, vectors["gate_open"], FIGURE_HZ)
     cff_simulated = at_frequency(freqs, vectors["gate_open_cff"], FIGURE_HZ) - gate_ratio
-    cff_modelled = at_frequency(freqs, lm.cff_injection(params, freqs), FIGURE_HZ) / params.cg
+    cff_modelled = lm.cff_injection(params, [FIGURE_HZ])[0] / params.cg
 
     ratio = op["vout_load"] / op["fb_load"] - 1
     offset = op["fb_load"] - op["vref_load"]
