@@ -25,6 +25,11 @@ let vout_v = v_light
 print vout_v
 let vout_v = v_full
 print vout_v
+
+* each load under its own name, for the rows that take a statistic over the samples
+let vout_light_v = v_light
+let vout_full_v = v_full
+print vout_light_v vout_full_v
 let offset_mv = 1000*(fb_light - ref_light)
 print offset_mv
 .endc
