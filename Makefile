@@ -5,14 +5,26 @@ PYTHON ?= python3
 JOBS ?= 3
 
 # SET-UP
-# The kit comes with the machine. The layout script needs a Python with klayout.db, and PyPI's
-# klayout wheel in a venv of the build folder stands in where none has it.
+# One Python runs every step, and it needs numpy, pytest, matplotlib and klayout.db. Where PYTHON
+# lacks one, a venv in the build folder on the system python3 reuses what that has and adds the
+# rest from PyPI, because Debian's own python3 refuses pip. The venv's bin folder then goes first
+# on PATH, since the model bench runs as plain python3 under signoff.
 PDK_ROOT ?= $(if $(wildcard /opt/pdk/sky130A),/opt/pdk)
 export PDK_ROOT
-KLAYOUT_PYTHON := $(shell for python in $(PYTHON_EXE) python3 /opt/eda/bin/python3; do \
-	$$python -c 'import klayout.db' 2>/dev/null && command -v $$python && break; done)
-VENV_PYTHON := build/venv/bin/python
-override PYTHON_EXE := $(or $(KLAYOUT_PYTHON),$(abspath $(VENV_PYTHON)))
+IMPORTS := import numpy, pytest, matplotlib, klayout.db
+MODULES := numpy:numpy pytest:pytest matplotlib:matplotlib klayout.db:klayout
+VENV := build/venv
+PYTHON_READY := $(shell $(PYTHON) -c '$(IMPORTS)' 2>/dev/null && python3 -c 'import numpy' 2>/dev/null && echo yes)
+
+ifeq ($(PYTHON_READY),yes)
+SETUP :=
+else
+SYSTEM_PYTHON := $(shell command -v python3)
+override PYTHON := $(abspath $(VENV)/bin/python)
+SETUP := $(VENV)/ready
+export PATH := $(abspath $(VENV)/bin):$(PATH)
+endif
+override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
 .PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
@@ -35,30 +47,35 @@ test: tools gds test-scripts
 	$(RUN_BOTH); \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-tools: $(if $(KLAYOUT_PYTHON),,$(VENV_PYTHON))
+tools: python-packages
 	@for tool in $(SIGNOFF) ngspice; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
-	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing tool: klayout.db in $(PYTHON_EXE)"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
-# the model bench and the tests import these
-python-packages:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+python-packages: $(SETUP)
+	@$(PYTHON) -c '$(IMPORTS)' || { echo "missing Python packages in $(PYTHON)"; exit 1; }
 
 clean:
 	rm -rf build
 
-$(VENV_PYTHON):
-	python3 -m venv build/venv
-	$(VENV_PYTHON) -m pip install --quiet klayout
+# only the packages that the system python3 lacks come from PyPI
+$(VENV)/ready:
+	@test -n "$(SYSTEM_PYTHON)" || { echo "missing tool: python3"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv --clear --system-site-packages $(VENV)
+	@missing=; for module in $(MODULES); do \
+	  $(VENV)/bin/python -c "import $${module%%:*}" 2>/dev/null || missing="$$missing $${module#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "pip install$$missing into $(VENV)"; $(VENV)/bin/python -m pip install --quiet $$missing; fi
+	$(VENV)/bin/python -c '$(IMPORTS)'
+	touch $@
 
 # LAYOUT
 CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp
 
 gds: build/gds/ldo_core.gds
 
-build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS) | $(if $(KLAYOUT_PYTHON),,$(VENV_PYTHON))
+build/gds/ldo_core.gds: layout/ldo_core.py $(CORE_NETLISTS) | python-packages
 	$(PYTHON_EXE) layout/ldo_core.py
 
 # picture for the notes, committed
@@ -88,7 +105,7 @@ ringdown: records-layouts
 noise: records-layouts
 	$(PYTHON) scripts/noise.py
 
-model-record: records-layouts python-packages
+model-record: records-layouts
 	$(PYTHON) scripts/model_record.py --jobs $(JOBS)
 	$(MAKE) --no-print-directory plot-model
 
@@ -96,32 +113,27 @@ test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # a drawn block is simulated from its GDS, so build it first
-records-layouts:
+records-layouts: python-packages
 	@if [ -n "$(LAYOUTS)" ]; then $(MAKE) --no-print-directory gds; fi
 
 # PLOTS
-# Debian's python3-matplotlib serves /usr/bin/python3 only, so pip is tried first for $(PYTHON).
-PLOT_PYTHON = py=$(PYTHON); $$py -c 'import matplotlib' 2>/dev/null \
-	|| $$py -m pip install --quiet matplotlib \
-	|| { apt-get update -qq && apt-get install -y -qq python3-matplotlib && py=/usr/bin/python3; }
-
 plots: plot-psr plot-ringdown plot-model
 
-plot-psr:
-	@$(PLOT_PYTHON); $$py scripts/plots.py psr --data build/sweep/psr_curves.json --out doc/psr_curves.png
+plot-psr: python-packages
+	$(PYTHON) scripts/plots.py psr --data build/sweep/psr_curves.json --out doc/psr_curves.png
 
-plot-ringdown:
-	@$(PLOT_PYTHON); $$py scripts/plots.py ringdown --data build/ringdown/ringdown.json --out doc/ringdown.png
+plot-ringdown: python-packages
+	$(PYTHON) scripts/plots.py ringdown --data build/ringdown/ringdown.json --out doc/ringdown.png
 
-plot-model:
-	@$(PLOT_PYTHON); $$py scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
+plot-model: python-packages
+	$(PYTHON) scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
 
 # DATASHEET
 # Drawn from the last sign-off run, which this target does not start. Both steps run even when one fails.
 RUN_DIR := build/signoff/ldo
 
-datasheet:
-	@$(PLOT_PYTHON); status=0; \
-	$$py scripts/datasheet.py table --run $(RUN_DIR) --out doc/datasheet/characteristics.rst || status=1; \
-	$$py scripts/datasheet.py plots --run $(RUN_DIR) --out doc/datasheet || status=1; \
+datasheet: python-packages
+	@status=0; \
+	$(PYTHON) scripts/datasheet.py table --run $(RUN_DIR) --out doc/datasheet/characteristics.rst || status=1; \
+	$(PYTHON) scripts/datasheet.py plots --run $(RUN_DIR) --out doc/datasheet || status=1; \
 	exit $$status
