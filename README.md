@@ -38,7 +38,7 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table. Every transistor figure is on the extracted core, although signoff labels the rows "on the schematic" (a tool finding in `signoff/pending`). The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The limits are the specification's, in `signoff/ldo.limits.toml` and `signoff/ld
 
 ## Use
 
-On a fresh machine with the kit and `signoff`, `make` and `make test` do the whole set-up, once make itself is installed (`apt-get install -y make`). They take the kit from `/opt/pdk` when `PDK_ROOT` is not set, use the first Python with klayout.db (`PYTHON_EXE`, `python3`, `/opt/eda/bin/python3`) or else install PyPI's klayout into `build/venv`, and install numpy and pytest with pip when they are missing. `make tools` checks the set-up alone.
+On a fresh machine with the kit and `signoff`, `make` and `make test` do the whole set-up, once make itself is installed (`apt-get install -y make`). They take the kit from `/opt/pdk` when `PDK_ROOT` is not set. Every Python step (the layout script, the tests, the record scripts, the plots, the datasheet and the model bench) needs numpy, pytest, matplotlib and klayout.db. When `PYTHON` (by default `python3`) lacks one of them, the Makefile makes a venv in `build/venv` on the system python3 with its site packages, installs only the missing packages into it with pip, and puts `build/venv/bin` first on PATH for its recipes, so that the model bench's `python3` is the venv's. This also serves Debian's own python3, which refuses pip. The venv needs Debian's python3-venv, which `.ci/run` installs with make when it is missing. `make tools` checks the set-up alone.
 
 `make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME, `.ci/run` took 1 min 40 s at 8 cores. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
@@ -112,4 +112,4 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 
-The plots need matplotlib, which the targets install with pip (or Debian's python3-matplotlib) when it is missing. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first.
+The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first.
