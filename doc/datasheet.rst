@@ -46,7 +46,7 @@ External capacitance    none needed
 Electrical characteristics
 --------------------------
 
-Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), with ldo_core extracted. The output voltage runs 30 fixed-seed mismatch samples at every corner. The table below and its last paragraph are generated from the sign-off run by ``make datasheet`` (scripts/datasheet.py).
+Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), with ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, so the netlist column is taken from the run's netlists. The output voltage runs 30 fixed-seed mismatch samples at every corner. The table below and its last paragraph are generated from the sign-off run by ``make datasheet`` (scripts/datasheet.py).
 
 .. include:: datasheet/characteristics.rst
 
@@ -100,6 +100,5 @@ Open items
 
 - The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.5 mV at ff_hot_rchigh and -8.7 mV at ff_hot, and -8.6 mV at tt, 85 C. At light load the amplifier's offset moves with the gate voltage. Six attempts are recorded in the design failures, and the row stays in the pending list.
 - The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.5 dB.
-- signoff labels the rows "on the schematic" and writes netlist=schematic in values.csv when ldo_core runs from its extraction. The netlist column above is taken from the run's netlists instead.
 - The pair's drain voltage is checked on the schematic only, because probes inside the drawn core void a run.
 - The output voltage is untrimmed, and the macro is specified to 10 mA.
