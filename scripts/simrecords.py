@@ -82,13 +82,15 @@ def toml_table(name, entries):
 
 # RUNS
 
-def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None):
+def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None):
     """Run signoff sim from the project's root and return its printed figures and text."""
     command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if at:
         command += ["--at", at]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if seed is not None:
+        command += ["--seed", str(seed)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     if log:
