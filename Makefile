@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -108,6 +108,9 @@ noise: records-layouts
 model-record: records-layouts
 	$(PYTHON) scripts/model_record.py --jobs $(JOBS)
 	$(MAKE) --no-print-directory plot-model
+
+yield: records-layouts
+	$(PYTHON) scripts/yield.py --jobs $(JOBS)
 
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
