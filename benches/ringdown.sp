@@ -1,7 +1,7 @@
-* ring-down after a 0.8 to 1.2 mA load step and back
+* ring-down after a load step from 0.8 to 1.2 times the base load and back
 .include ../blocks/ldo_all.sp
 
-.param vdd=1.8 vref=0.9 edge=20n
+.param vdd=1.8 vref=0.9 iload=1m edge=20n
 vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref0 ref0 0 {vref}
@@ -11,9 +11,9 @@ ren en0 en 1k
 xdut vin vout vref en 0 ldo
 
 * load starts with EN, steps up at 10 us and back down at 12 us
-iload vout 0 pwl(0 0 1.01u 0 1.02u 0.8m 10u 0.8m {10u + edge} 1.2m 12u 1.2m {12u + edge} 0.8m)
+iload vout 0 pwl(0 0 1.01u 0 1.02u {0.8*iload} 10u {0.8*iload} {10u + edge} {1.2*iload} 12u {1.2*iload} {12u + edge} {0.8*iload})
 
-* only the window around the steps is kept, on a 1 ns step for rings of tens of MHz
+* only the window around the steps is kept, on a 1 ns step for rings of 3 to 30 MHz
 .save v(vout)
 .tran 2n 14u 9.8u 1n
 .control
@@ -27,7 +27,8 @@ let dev_up_mv = 1000*(v_up_final - v_dip)
 
 * The ring is timed between the turning points that follow once the output is back within a
 * tenth of its dip. Crossings of the final value can't time it, because a slow tail can keep the
-* ring on one side of that value. A monotonic recovery leaves these at zero.
+* ring on one side of that value. A monotonic recovery leaves these at zero, and a second turning
+* point beyond the final value counts as no swing back, so its ratio is zero too.
 let slope = deriv(v(vout))
 let ring_up_mhz = 0
 let ratio_up = 0
@@ -36,11 +37,16 @@ let t_dip2 = 0
 let v_up_back = v_up_final - 0.1*(v_up_final - v_dip)
 meas tran t_up_back when v(vout)=$&v_up_back rise=1 from=$&t_dip to=12u
 meas tran t_up_top when slope=0 fall=1 from=$&t_up_back to=12u
-meas tran t_dip2 when slope=0 rise=1 from=$&t_up_top to=12u
+if t_up_top > t_up_back
+  meas tran t_dip2 when slope=0 rise=1 from=$&t_up_top to=12u
+end
 if t_dip2 > t_up_top
   meas tran v_dip2 find v(vout) at=$&t_dip2
   let ring_up_mhz = 0.5e-6/(t_dip2 - t_up_top)
   let ratio_up = (v_up_final - v_dip2)/(v_up_final - v_dip)
+  if ratio_up < 0
+    let ratio_up = 0
+  end
 end
 
 * settling band of 1 mV; a band never left leaves the crossing times at the step
@@ -70,11 +76,16 @@ let t_peak2 = 0
 let v_down_back = v_down_final + 0.1*(v_peak - v_down_final)
 meas tran t_down_back when v(vout)=$&v_down_back fall=1 from=$&t_peak to=14u
 meas tran t_down_bottom when slope=0 rise=1 from=$&t_down_back to=14u
-meas tran t_peak2 when slope=0 fall=1 from=$&t_down_bottom to=14u
+if t_down_bottom > t_down_back
+  meas tran t_peak2 when slope=0 fall=1 from=$&t_down_bottom to=14u
+end
 if t_peak2 > t_down_bottom
   meas tran v_peak2 find v(vout) at=$&t_peak2
   let ring_down_mhz = 0.5e-6/(t_peak2 - t_down_bottom)
   let ratio_down = (v_peak2 - v_down_final)/(v_peak - v_down_final)
+  if ratio_down < 0
+    let ratio_down = 0
+  end
 end
 
 let band_down_low = v_down_final - band
