@@ -57,7 +57,7 @@ Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V
 | Rejection at 1 MHz, stretch | 30 dB min | 36.3 dB | ff_hot, 1.8 V | met, extracted core |
 | Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.48 dB | tt | missed, extracted core |
 
-The project adds three rows of its own. The output falls to 0.1 V within 0.43 us of EN falling and sits below 0.012 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -8.7 mV at ff_hot and -10.5 mV at ff_hot_rchigh, outside the 8 mV bound. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
+The project adds five rows of its own. The output falls to 0.1 V within 0.43 us of EN falling and sits below 0.012 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -8.7 mV at ff_hot and -10.5 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step from 0.8 to 1.2 times the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
 Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
 
@@ -94,7 +94,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
-| `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a 0.8 to 1.2 mA step and back (records only) |
+| `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a step from 0.8 to 1.2 times iload and back (1 mA by default) |
 | `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, the gate step from Cff in the model and the transistors (cff_gate_model, cff_gate_transistor), vout_model_v and vout_transistor_v at 0.1 mA |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
@@ -107,7 +107,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make sweep` | `psrcap_sweep.rst`, `doc/psr_curves.png` | ldo_psrcap from 0 to 20 pF and Cff from 0 to 1.5 times its value: psr at tt, loop at every corner, loadstep at tt and ff_hot_rchigh |
 | `make crossings` | `crossings.rst` | every bench but iq and ringdown at seven crossings of process, supply, temperature and passives |
 | `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
-| `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at tt, ss_cold and ff_hot |
+| `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at 1 mA at tt, ss_cold and ff_hot |
 | `make noise` | `noise.rst`, `build/noise/noise.json` for the datasheet plot | noise at tt |
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make yield` | `yield.rst` | dc at tt, ss_cold and ff_hot, 1.75 and 1.95 V, with 300 mismatch samples from the seed 777: mean, sigma, the 3 and 4 sigma bounds and the count outside 1.475 to 1.525 V at 0.1 and 10 mA |
