@@ -122,4 +122,23 @@ The plan was reviewed before any design work, against the specification, by read
      - minor
      - None needed. The phase at the dip is -69 to -87 degrees, so a crossing there would have 93 degrees of margin or more, and the phase stays above -149 degrees from 1 MHz up to the crossing.
      - ``loop`` curves at 10 mA (loop_curves.txt of each run folder, drawn in the datasheet); pm row 58.2 degrees at tt, 10 mA.
-
+   * - T1
+     - Every corner, 0.1 to 10 mA in 100 ns. With no answer from the pass the 20 pF falls by t^2/2C, 150 mV at 7.8 ns, and by then Cc has moved the gate about 51 mV. The committed design fell to 0.83 V (626 mV at tt).
+     - serious
+     - ldo_slew adds two dead-zoned differentiators from VOUT into the gate (1 pF each in ldo_senscap), with a hold-off between them. The fastload bench steps the load with 100 ns edges and prints the drop at 5 and 10 ns and the gate's move at 8 ns.
+     - fast_undershoot row: 167 to 194 mV over the four corners. fast_overshoot row missed (204 to 294 mV), in the pending list. The gate moves 21 to 70 mV in the first 8 ns, short of the 75 mV budget at every corner but ff_hot.
+   * - T2
+     - tt, 0.1 mA. A linear path big enough for the fast edge adds twice the Cc admittance at the 4.3 to 5.1 MHz crossover.
+     - serious
+     - Each side of ldo_slew holds its mirror copy (10 uA) against a 15 uA threshold sink, so its output device is off at rest and adds no transadmittance. The loop bench includes it, because ldo_slew sits in ldo_drive.
+     - stability and pm rows with the path in place (54.1 degrees at tt, 0.1 mA, single run ``signoff sim signoff/ldo.toml loop --corner tt``). The 30-sample loop record at 0.1 mA is not run yet (pending list).
+   * - T4
+     - ff_hot and ff_hot_rchigh, 1.95 V. Untrimmed, the systematic part and the load shift leave too little for the random part.
+     - serious
+     - Sigma is budgeted at 4 mV. The contribution table is recorded (``make contributions``), and the resizing it calls for is not done yet.
+     - vout_spread_light and vout_spread_full rows; load_shift row; both listed in the pending file where missed.
+   * - T5
+     - ff_hot, 1.95 V, 0.1 mA. Thirty samples give sigma within 0.78 to 1.21 of the truth, so a 3-sigma bound of 1.525 V passes by luck in about 12% of seed sets.
+     - minor
+     - The project's 3-sigma rows use 1.478 to 1.522 V, and ``make yield`` records 300 samples at tt, ss_cold and ff_hot, 1.75 and 1.95 V.
+     - vout_spread rows; ``make yield`` ran once on the design before ldo_slew (1800 runs, mean plus 3 sigma 1.5277 V at ff_hot, 1.95 V, 0.1 mA); its record is not committed, because it must be run again on the final design.

@@ -112,6 +112,28 @@ Before the changes below the output fell by 8.4 mV from 0.1 to 10 mA at tt and 1
 
 The row stays in the pending list with its figures.
 
+Large-signal path at the gate
+-----------------------------
+
+The review's 100 ns step (0.1 to 10 mA and back) pulled the output down by 626 mV at tt, because at light load only Cc through the common gate moves the gate in the first 20 ns. The notes below come from single fastload runs at tt on the schematic core (``signoff sim signoff/ldo.toml fastload --corner tt --schematic``), unless a corner is named.
+
+Level detectors with a long coupling time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two detectors AC-coupled from VOUT (1 pF, about 1 MOhm to a matched diode) drove a pull-down and a pull-up on the gate. The rising-output detector also fires while the output rises at start-up, so the gate was held at VIN and the output never came up (-0.79 V at 12 us). With the coupling time cut to 10 to 20 ns, both detectors fired as relays with 0.5 to 2 mA outputs and chattered at 8 to 10 ns a period, with the output swinging from 0.9 to 1.7 V. A relay from VOUT into the gate adds a loop whose gain at 10 mA, where the pass gm is near 60 mS, crosses far above the 120 MHz crossover of the regulator.
+
+Window comparators on FB
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pair on FB and VREF with 2:1 current ratios made a window of about 25 mV at FB, and the two outputs pulled the gate down and up. The output then sat in a 250 ns limit cycle of 1.35 to 1.80 V at 0.1 mA. A path proportional to the output level acts on the gate as a second integrator, so with the pass and the 20 pF it leaves the loop with no phase. The path must follow the derivative of the output, as Cc does.
+
+Dead-zoned differentiators, kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is held against a threshold sink of 15 uA, so the path is dead at rest and its excess current is mirrored ten times into the gate. The first cut (0.5 pF, pfet_01v8 diodes of 4/0.5) fired only 9 to 10 ns into the edge, because the diode sat in moderate inversion and SDN followed VOUT in voltage mode with little current gain. Wider diodes (20/0.5, weak inversion) and 1 pF brought the undershoot to 225 mV. A gain of twenty at the output rang at 100 MHz once the pass current was high. The rising detector fired on the recovery from each undershoot, so a hold-off now blocks each side for about 30 ns after the other fires. lvt output devices, which need less swing on TDN, gave 167 to 194 mV of undershoot at the four corners on the extracted core.
+
+The overshoot row is still missed (204 to 294 mV). A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). The row stays in the pending list.
+
 Benches and the model
 ---------------------
 

@@ -22,11 +22,13 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
 |---|---|---|
 | ldo | VIN VOUT VREF EN VSS | ldo_reg and ldo_psrcap, the macro |
 | ldo_reg | VIN VOUT VREF EN VSS GATE | ldo_drive, ldo_ccap and ldo_output, split at GATE |
-| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_bias, wire loads of NBIAS and X |
+| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_slew, ldo_senscap, ldo_bias, wire loads of NBIAS, X, SDN and SUP |
 | ldo_output | VIN VSS GATE VOUT | ldo_pass, ldo_cout, wire loads of GATE and VOUT |
 | ldo_core | VIN VSS VREF VOUT GATE NBIAS X | ldo_erramp, ldo_comp, ldo_divider (drawn) |
 | ldo_erramp | VIN VSS INP INN OUT NBIAS BAL TRK | nfet_01v8_lvt pair with RCM-set gain and load-tracking tails, pfet_01v8_lvt second stage into a self-biased cascode mirror |
 | ldo_comp | VIN VSS X INJ NBIAS BAL TRK | common gate from X into GATE and its copy into BAL, 1/500 replica of the pass, 16 sink units and 13 PMOS source units a side |
+| ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: two dead-zoned differentiators from VOUT that pull GATE down on a falling output and up on a rising one, with a hold-off between them (schematic) |
+| ldo_senscap | VOUT SDN SUP | the two 1 pF sense capacitors of ldo_slew, cap_mim_m3_1 |
 | ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
 | ldo_divider | TOP FB VSS | five equal res_high_po units, two over three |
 | ldo_pass | VIN GATE VOUT | pfet_01v8, 200 fingers of 20 um by 0.25 um |
