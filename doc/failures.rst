@@ -132,7 +132,17 @@ Dead-zoned differentiators, kept
 
 Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is held against a threshold sink of 15 uA, so the path is dead at rest and its excess current is mirrored ten times into the gate. The first cut (0.5 pF, pfet_01v8 diodes of 4/0.5) fired only 9 to 10 ns into the edge, because the diode sat in moderate inversion and SDN followed VOUT in voltage mode with little current gain. Wider diodes (20/0.5, weak inversion) and 1 pF brought the undershoot to 225 mV. A gain of twenty at the output rang at 100 MHz once the pass current was high. The rising detector fired on the recovery from each undershoot, so a hold-off now blocks each side for about 30 ns after the other fires. lvt output devices, which need less swing on TDN, gave 167 to 194 mV of undershoot at the four corners on the extracted core.
 
-The overshoot row is still missed (204 to 294 mV). A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). The row stays in the pending list.
+The overshoot row is still missed (204 to 294 mV in the sign-off run named in the README). A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). The row stays in the pending list.
+
+Ring-down at 10 mA, ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring-down row, new with the large-signal path, holds the decay of a step from 0.8 to 1.2 times the load. At ss_cold, 10 mA the second dip is 0.546 of the first and the second peak 0.433, against 0.3, in the sign-off run named in the README. The ring is 12 to 19 MHz, where the loop gain dips before its 100 MHz crossover (design review M2). The design before ldo_slew read 0.642 there in a ring-down run of the same bench, so the path did not cause it. No fix has been tried yet, and the rows stay in the pending list.
+
+Untrimmed spread at 0.1 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 30 samples, mean plus 3 sigma at 0.1 mA is 1.5268 V at tt, 1.95 V, against the project's 1.522 V. The light-load offset and the second-stage and mirror mismatch are the causes (section Load shift), and the resizing that the contribution table calls for is not done yet.
 
 Benches and the model
 ---------------------
