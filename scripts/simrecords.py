@@ -82,9 +82,11 @@ def toml_table(name, entries):
 
 # RUNS
 
-def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None):
+def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None, schematic=False):
     """Run signoff sim from the project's root and return its printed figures and text."""
     command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     if at:
         command += ["--at", at]
     if samples is not None:
@@ -100,6 +102,45 @@ def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=No
     if result.returncode not in (0, 1) or "SIGNOFF ERROR" in text or "gave no value" in text:
         raise RecordError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-3000:]}")
     return parse_figures(text), text
+
+
+def simulate_logs(config, bench, out, corner, at=None, jobs=1, log=None, schematic=False):
+    """Run signoff sim for a bench whose printed line signoff shortens, and return its text; the
+    figures are then read from each run's own log."""
+    command = [SIGNOFF, "sim", str(config), bench, "--corner", corner, "-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
+    if at:
+        command += ["--at", at]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if log:
+        Path(log).parent.mkdir(parents=True, exist_ok=True)
+        Path(log).write_text(" ".join(command) + "\n" + text)
+    if result.returncode not in (0, 1) or "SIGNOFF ERROR" in text or "gave no value" in text:
+        raise RecordError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-3000:]}")
+    return text
+
+
+def read_printed(path):
+    """Every `name = number` line of a bench's log, each name once and each value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        name, equals, text = line.partition(" = ")
+        if not equals or not re.fullmatch(r"\w+", name.strip()):
+            continue
+        name = name.strip()
+        if not re.fullmatch(NUMBER, text.strip()):
+            raise RecordError(f"{path}:{number}: {name} = {text.strip()} is not a number")
+        if name in found:
+            raise RecordError(f"{path}:{number}: {name} is printed twice")
+        found[name] = float(text)
+        if not math.isfinite(found[name]):
+            raise RecordError(f"{path}:{number}: {name} is not finite")
+    return found
 
 
 def parse_figures(text):
