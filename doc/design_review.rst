@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) close the table. The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 6 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5) and of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 6 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ The plan was reviewed before any design work, against the specification, by read
      - minor
      - The project's 3-sigma rows use 1.478 to 1.522 V, and ``make yield`` records 300 samples at tt, ss_cold and ff_hot, 1.75 and 1.95 V.
      - vout_spread rows; ``make yield`` ran once on the design before ldo_slew (1800 runs, mean plus 3 sigma 1.5277 V at ff_hot, 1.95 V, 0.1 mA); its record is not committed, because it must be run again on the final design.
+   * - F1
+     - 10 to 0.1 mA in 100 ns, every corner. The rising side of ldo_slew starts only about 90 ns into the edge, because TUP must swing from 1.68 to about 1.08 V before the pull-up conducts. It peaks at 33 uA at tt, and takes 22 mV off the overshoot.
+     - blocker
+     - None yet. A stronger or lvt pull-up made the falling side chatter at ff_hot (design failures).
+     - fast_overshoot row, missed (204 to 294 mV) and in the pending list.
+   * - F2
+     - tt, 0.1 mA, a 100 mV step on VIN with a 1 ns edge. SDN is a diode to VIN held to VOUT by 1 pF, so a fast VIN rise fires the falling side, and the output overshoots by 124 mV against 28 mV with the path disabled (39 against 28 mV with a 10 ns edge).
+     - serious
+     - None yet. No row covers line steps. A sense diode referred to VSS, or a VIN-coupled copy that cancels the step, would remove it.
+     - Copies of the fastload deck with a supply step, run outside the sign-off. Listed in the pending file.
+   * - F3
+     - tt, 0.1 to 10 mA in 100 ns. After 60 mV of drop the pull-down carries 0.1 uA against the 150 uA budget, and before 150 mV of drop it has put 0.48 pC on the gate against 0.9 pC.
+     - serious
+     - None yet. The undershoot row is met with 2.8% to spare at tt.
+     - fast_undershoot row (166.9 to 194.5 mV), fastload's gate_8ns_mv (21 to 70 mV against about 75 mV).
