@@ -120,6 +120,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make noise` | `noise.rst`, `build/noise/noise.json` for the datasheet plot | noise at tt |
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make yield` | `yield.rst` | dc at tt, ss_cold and ff_hot, 1.75 and 1.95 V, with 300 mismatch samples from the seed 777: mean, sigma, the 3 and 4 sigma bounds and the count outside 1.475 to 1.525 V at 0.1 and 10 mA |
+| `make contributions` | `contributions.rst` | the contrib bench at tt, ss_cold, ff_hot and ff_hot_rchigh on the schematic: each matched group's sigma at the output from the kit's mismatch constants and its gain, at 0.1 and 10 mA, against 300 samples of dc, and the systematic output |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 
 The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first.
