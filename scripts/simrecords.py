@@ -82,8 +82,8 @@ def toml_table(name, entries):
 
 # RUNS
 
-def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None, schematic=False):
-    """Run signoff sim from the project's root and return its printed figures and text."""
+def run_sim(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None, schematic=False):
+    """Run signoff sim from the project's root and return its text."""
     command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if schematic:
         command.append("--schematic")
@@ -101,25 +101,19 @@ def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=No
     # exit 1 only says that a row missed, which the records want to see
     if result.returncode not in (0, 1) or "SIGNOFF ERROR" in text or "gave no value" in text:
         raise RecordError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-3000:]}")
+    return text
+
+
+def simulate(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None, schematic=False):
+    """Run signoff sim from the project's root and return its printed figures and text."""
+    text = run_sim(config, benches, out, corner, at, samples, jobs, log, seed, schematic)
     return parse_figures(text), text
 
 
 def simulate_logs(config, bench, out, corner, at=None, jobs=1, log=None, schematic=False):
     """Run signoff sim for a bench whose printed line signoff shortens, and return its text; the
     figures are then read from each run's own log."""
-    command = [SIGNOFF, "sim", str(config), bench, "--corner", corner, "-j", str(jobs), "--out", str(out)]
-    if schematic:
-        command.append("--schematic")
-    if at:
-        command += ["--at", at]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    if log:
-        Path(log).parent.mkdir(parents=True, exist_ok=True)
-        Path(log).write_text(" ".join(command) + "\n" + text)
-    if result.returncode not in (0, 1) or "SIGNOFF ERROR" in text or "gave no value" in text:
-        raise RecordError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-3000:]}")
-    return text
+    return run_sim(config, [bench], out, corner, at=at, jobs=jobs, log=log, schematic=schematic)
 
 
 def read_printed(path):
