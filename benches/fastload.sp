@@ -2,6 +2,7 @@
 .include ../blocks/ldo_all.sp
 
 .param vdd=1.8 vref=0.9 edge=100n
+.csparam edge={edge}
 vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref0 ref0 0 {vref}
@@ -18,25 +19,114 @@ iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m {12u + edge} 10m 20u 10m {20u +
 .control
 run
 
-* STEP UP
+* An aborted run keeps its data up to the failure, and avg reads an empty window as zero.
+* A run that saved nothing keeps t_last at zero.
+let t_last = 0
+let t_last = time[length(time) - 1]
+if t_last < 28u
+  echo run stopped at $&t_last
+  quit 1
+end
+
+* LEVELS
+* The level before each edge is the output at its start, which the window after it includes,
+* so no excursion can come out below zero.
 meas tran v_before avg v(vout) from=11u to=12u
 meas tran gate_before avg v(xdut.gate) from=11u to=12u
-meas tran v_low min v(vout) from=12u to=20u
+meas tran v_up_start find v(vout) at=12u
 meas tran v_up_final avg v(vout) from=19u to=20u
+meas tran v_down_start find v(vout) at=20u
+meas tran v_down_final avg v(vout) from=27u to=28u
+
+* UNDERSHOOT AND OVERSHOOT
+* Each edge is judged up to the next edge or the end, and each extreme against whichever of
+* the levels before and after the edge lies farther from it. A fall that follows an
+* overshoot counts as undershoot.
+meas tran v_up_low min v(vout) from=12u to=20u
+meas tran v_up_high max v(vout) from=12u to=20u
+meas tran v_down_low min v(vout) from=20u to=28u
+meas tran v_down_high max v(vout) from=20u to=28u
+let undershoot_mv = 1000*(v_up_start - v_up_low)
+if v_up_final > v_up_start
+  let undershoot_mv = 1000*(v_up_final - v_up_low)
+end
+print undershoot_mv
+let undershoot_mv = 1000*(v_down_start - v_down_low)
+if v_down_final > v_down_start
+  let undershoot_mv = 1000*(v_down_final - v_down_low)
+end
+print undershoot_mv
+let overshoot_mv = 1000*(v_up_high - v_up_start)
+if v_up_final < v_up_start
+  let overshoot_mv = 1000*(v_up_high - v_up_final)
+end
+print overshoot_mv
+let overshoot_mv = 1000*(v_down_high - v_down_start)
+if v_down_final < v_down_start
+  let overshoot_mv = 1000*(v_down_high - v_down_final)
+end
+print overshoot_mv
+
+* EARLY DROP
 meas tran v_5n find v(vout) at=12.005u
 meas tran v_10n find v(vout) at=12.010u
 meas tran gate_8n find v(xdut.gate) at=12.008u
-let undershoot_mv = 1000*(v_before - v_low)
 let drop_5ns_mv = 1000*(v_before - v_5n)
 let drop_10ns_mv = 1000*(v_before - v_10n)
 let gate_8ns_mv = 1000*(gate_before - gate_8n)
-print undershoot_mv drop_5ns_mv drop_10ns_mv gate_8ns_mv
+print drop_5ns_mv drop_10ns_mv gate_8ns_mv
 
-* STEP DOWN
-meas tran v_high max v(vout) from=20u to=28u
-meas tran v_down_final avg v(vout) from=27u to=28u
-let overshoot_mv = 1000*(v_high - v_up_final)
-print overshoot_mv
+* TURNING POINTS
+* Within each edge, a turning point counts once the output has moved back by more than 5 mV
+* from its last extreme. The first move away from the output at the edge's start is none, and
+* a window of ten samples or fewer leaves turns undefined, which voids the run.
+compose starts values 12u 20u
+let hysteresis = 5m
+let last = length(time) - 1
+let j = 0
+while j < 2
+  unlet turns
+  let t_start = starts[j]
+  let t_stop = t_start + edge
+  let i = floor(mean(time lt t_start)*length(time) + 0.5)
+  let v_start = v(vout)[i]
+  let v_extreme = v_start
+  let direction = 0
+  let count = 0
+  let samples = 0
+  while i <= last
+    if time[i] > t_stop
+      break
+    end
+    let v_now = v(vout)[i]
+    if direction = 0
+      if v_now - v_start > hysteresis
+        let direction = 1
+        let v_extreme = v_now
+      end
+      if v_start - v_now > hysteresis
+        let direction = -1
+        let v_extreme = v_now
+      end
+    else
+      if direction*(v_now - v_extreme) > 0
+        let v_extreme = v_now
+      end
+      if direction*(v_extreme - v_now) > hysteresis
+        let count = count + 1
+        let direction = -direction
+        let v_extreme = v_now
+      end
+    end
+    let samples = samples + 1
+    let i = i + 1
+  end
+  if samples > 10
+    let turns = count
+  end
+  print turns
+  let j = j + 1
+end
 
 * SETTLING
 * Last exit from a 1 mV band about the final value, from the start of each edge. A band
