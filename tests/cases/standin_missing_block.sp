@@ -1,0 +1,5 @@
+* stand-in ldo that instantiates a block which is not there
+.subckt ldo VIN VOUT VREF EN VSS
+vout VOUT VSS 1.5
+xbias VIN VSS EN ldo_missing
+.ends ldo
