@@ -40,7 +40,7 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table, with ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table, with ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run. The rows of the fastload, linestep and immunity benches come instead from `signoff sim signoff/ldo.toml fastload linestep immunity -j 2` of the commit that last changed those benches, at the same corners.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -58,14 +58,17 @@ Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V
 | Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.43 dB | ff_hot_rchigh, 1.95 V | met, model against extracted core |
 | Rejection at 1 MHz, stretch | 30 dB min | 36.2 dB | ff_hot, 1.8 V | met, extracted core |
 | Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.59 dB | tt | missed, extracted core |
-| Undershoot, 0.1 to 10 mA in 100 ns (project) | 200 mV max | 194.5 mV | tt | met, extracted core |
-| Overshoot, 10 to 0.1 mA in 100 ns (project) | 200 mV max | 293.9 mV | ff_hot | missed, extracted core |
+| Undershoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 194.5 mV | tt | met, extracted core |
+| Overshoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 293.9 mV | ff_hot | missed, extracted core |
 | Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.998 us | ff_hot_rchigh | met, extracted core |
+| Turning points of over 5 mV within each 100 ns edge (project) | 2 max | 15 | ff_hot_rchigh | missed, extracted core |
+| Output excursion after each edge of a 100 mV, 1 ns supply step, 1.85 V, 0.1, 1 and 10 mA (project) | 60 mV max | 138.6 mV | ff_hot, 0.1 mA | missed, extracted core |
+| Shift of the output's mean under a 100 mV supply sine at 10 and 100 MHz, 1.85 V, 0.1, 1 and 10 mA (project) | -10 to 10 mV | 319.6 mV | ff_hot, 100 MHz, 0.1 mA | missed, extracted core |
 | Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.546 | ss_cold, 10 mA | missed, extracted core |
 | Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5268 V | tt, 1.95 V | missed, extracted core |
 | Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4824 V | tt, 1.75 V | met, extracted core |
 
-The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -10.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step from 0.8 to 1.2 times the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
+The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -10.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step from 0.8 to 1.2 times the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA. fast_bursts counts the turning points of the output within each 100 ns load edge, so that a path that chatters is caught even when its peaks stay within bounds. line_step and supply_immunity disturb the supply by 100 mV about 1.85 V, with a 1 ns step and with a sine at 10 and 100 MHz. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
 Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
 
@@ -97,7 +100,9 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_5meg_db, psr_gain_2meg_db (ldo against ldo_reg), nocff_1meg_db and cff_gain_1meg_db (Cff taken off VIN), pass Vsd and Vdsat, the three curves for the records |
 | `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE |
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
-| `benches/fastload.sp` | undershoot_mv, overshoot_mv, drop_5ns_mv, drop_10ns_mv, gate_8ns_mv, settle_us after each edge, for a 0.1 to 10 mA step and back with 100 ns edges |
+| `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges |
+| `benches/linestep.sp` | excursion_mv after each edge of a 100 mV supply step with 1 ns edges, up and back, then down and back |
+| `benches/immunity.sp` | shift_mv, the output's mean under a 100 mV supply sine at `freq` against the quiet output |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
 | `benches/iq.sp` | ignd_ua |
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
@@ -123,4 +128,4 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make contributions` | `contributions.rst` | the contrib bench at tt, ss_cold, ff_hot and ff_hot_rchigh on the schematic: each matched group's sigma at the output from the kit's mismatch constants and its gain, at 0.1 and 10 mA, against 300 samples of dc, and the systematic output |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 
-The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first.
+The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first. The measures of the fastload, linestep and immunity decks are tested in plain ngspice on stand-ins for the ldo subcircuit that make known outputs.
