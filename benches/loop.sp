@@ -48,6 +48,41 @@ if f180 > 0
   print gm_db
 end
 
+* DEEPEST DIP ABOVE 1 MHZ
+* A notch in the gain is a pair of lightly damped zeros, and the closed loop rings next to it
+* whatever the margin at the crossover. Each point from 1 MHz to the first fall through 0 dB is
+* read against the highest gain between it and that fall, so a gain that falls all the way reads 0.
+* The scan runs on the points themselves, so it can't fail as a measure would.
+let fr = real(frequency)
+let npts = length(fr)
+let kstart = npts
+let kend = npts
+let k = npts - 1
+while k >= 0
+  if fr[k] >= 1e6
+    let kstart = k
+    if loop_db[k] < 0
+      let kend = k
+    end
+  end
+  let k = k - 1
+end
+let dip_db = 0
+let dip_mhz = 0
+let top = -1000
+let k = kend - 1
+while k >= kstart
+  if loop_db[k] > top
+    let top = loop_db[k]
+  end
+  if top - loop_db[k] > dip_db
+    let dip_db = top - loop_db[k]
+    let dip_mhz = fr[k]/1e6
+  end
+  let k = k - 1
+end
+print dip_db dip_mhz
+
 * curves for the datasheet, on six digits because every run folder keeps its file
 set numdgt=6
 wrdata loop_curves.txt loop_db loop_deg

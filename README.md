@@ -95,7 +95,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 |---|---|
 | `benches/dc.sp` | vout_v at 0.1 and 10 mA, offset_mv at the amplifier input |
 | `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_5meg_db, psr_gain_2meg_db (ldo against ldo_reg), nocff_1meg_db and cff_gain_1meg_db (Cff taken off VIN), pass Vsd and Vdsat, the three curves for the records |
-| `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE |
+| `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE, and dip_db with dip_mhz, the deepest dip of the gain between 1 MHz and the crossover below the highest gain above it (records only) |
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
 | `benches/fastload.sp` | undershoot_mv, overshoot_mv, drop_5ns_mv, drop_10ns_mv, gate_8ns_mv, settle_us after each edge, for a 0.1 to 10 mA step and back with 100 ns edges |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
