@@ -1,4 +1,4 @@
-* ring-down after a load step from 0.8 to 1.2 times the base load and back
+* ring-down after a 20% load step inside 0.1 to 10 mA and back
 .include ../blocks/ldo_all.sp
 
 .param vdd=1.8 vref=0.9 iload=1m edge=20n
@@ -10,8 +10,14 @@ ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en0 en 1k
 xdut vin vout vref en 0 ldo
 
+* STEP LEVELS
+* A step of a fifth of iload, centred on it but moved to stay inside 0.1 to 10 mA, so the rows'
+* loads give 0.1 to 0.12 mA, 0.9 to 1.1 mA and 8 to 10 mA.
+.param ilow={max(1e-4,min(0.9*iload,1e-2-0.2*iload))}
+.param ihigh={ilow+0.2*iload}
+
 * load starts with EN, steps up at 10 us and back down at 12 us
-iload vout 0 pwl(0 0 1.01u 0 1.02u {0.8*iload} 10u {0.8*iload} {10u + edge} {1.2*iload} 12u {1.2*iload} {12u + edge} {0.8*iload})
+iload vout 0 pwl(0 0 1.01u 0 1.02u {ilow} 10u {ilow} {10u + edge} {ihigh} 12u {ihigh} {12u + edge} {ilow})
 
 * only the window around the steps is kept, on a 1 ns step for rings of 3 to 30 MHz
 .save v(vout)

@@ -7,8 +7,8 @@ import simrecords as sr
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOAD = "iload=0.001"  # base load of the record; the rows take 0.1, 1 and 10 mA
-STEPS = [("up", "0.8 to 1.2 mA", 10e-6, "dev_up_mv", "ring_up_mhz", "ratio_up", "settle_up_ns"),
-         ("down", "1.2 to 0.8 mA", 12e-6, "dev_down_mv", "ring_down_mhz", "ratio_down", "settle_down_ns")]
+STEPS = [("up", "0.9 to 1.1 mA", 10e-6, "dev_up_mv", "ring_up_mhz", "ratio_up", "settle_up_ns"),
+         ("down", "1.1 to 0.9 mA", 12e-6, "dev_down_mv", "ring_down_mhz", "ratio_down", "settle_down_ns")]
 WINDOW_S = 0.6e-6
 
 
@@ -38,7 +38,7 @@ def main():
     text = "Ring-down after a small load step\n=================================\n\n"
     text += sr.generated_note("make ringdown", "scripts/ringdown.py")
     text += (
-        "The ringdown bench steps the load of the macro from 0.8 to 1.2 mA at 10 us and back at 12 us, with "
+        "The ringdown bench steps the load of the macro from 0.9 to 1.1 mA at 10 us and back at 12 us, with "
         "20 ns edges, and keeps VOUT on a 1 ns step. A step this small keeps the loop close to linear, so the "
         "ring shows the damping of the loop near 1 mA. The run is "
         f"``signoff sim {sr.CONFIG} ringdown --corner {corners} --at {LOAD}``, {sr.netlist_text(kinds)}. "
@@ -67,7 +67,7 @@ def main():
     for corner in CORNERS:
         folder = f"{corner}_{LOAD.replace('=', '_')}"
         waves[corner] = read_wave(sr.ROOT / args.out / "spec" / "ringdown" / folder / "ringdown_vout.txt")
-    data = {"title": f"VOUT after a 0.4 mA load step, {sr.netlist_text(kinds)}",
+    data = {"title": f"VOUT after a 0.2 mA load step, {sr.netlist_text(kinds)}",
             "windows": [(f"step {direction}, {load}", start, start - 0.05e-6, start + WINDOW_S)
                         for direction, load, start, *_ in STEPS],
             "waves": waves}

@@ -65,7 +65,7 @@ Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V
 | Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5268 V | tt, 1.95 V | missed, extracted core |
 | Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4824 V | tt, 1.75 V | met, extracted core |
 
-The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -10.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step from 0.8 to 1.2 times the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
+The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -10.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step of a fifth of the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA, with steps that stay inside the load range (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA). The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
 Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
 
@@ -103,7 +103,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
 | `benches/tran.sp` | vout_v at 0.1, 1 and 10 mA, load_shift_mv |
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
-| `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a step from 0.8 to 1.2 times iload and back (1 mA by default) |
+| `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a step of a fifth of iload that stays inside 0.1 to 10 mA (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA at the rows' loads) and back, 1 mA by default |
 | `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, the gate step from Cff in the model and the transistors (cff_gate_model, cff_gate_transistor), vout_model_v and vout_transistor_v at 0.1 mA |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
