@@ -20,12 +20,14 @@ xm0r TAIL TRK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * HEAVY-LOAD TAIL
 * A 64/1 copy of the pass has a higher threshold, so it adds almost nothing below
-* 1 mA and about 8 uA at 10 mA, mirrored 1:2. It lifts the loop gain at 1 MHz where the
+* 1 mA and 6 to 12 uA at 10 mA, mirrored 1:1. It lifts the loop gain at 1 MHz where the
 * rejection is judged, and leaves the margin at light and mid loads. L is 1 um, not the
 * pass's 0.25 um: a short copy at 1 V of Vsd turned supply ripple into tail current.
 xmtr TR OUT VIN VIN sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmtd TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm0t TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A copy of xmtd. At 1:2 the main path at 10 mA kept its gain far above the first-stage
+* pole, met the Cc path in opposite phase near 20 MHz, and the output rang there.
+xm0t TAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOADS AND RCM
 * lvt so the pair keeps its Vds at ss_cold; 40 um2 for matching
