@@ -96,7 +96,7 @@ The plan was reviewed before any design work, against the specification, by read
      - With an ideal current-sink load the margin at 1 mA is 16 to 22 degrees. The crossover follows the pass gm over the gate capacitance, about nine times wider from 0.1 to 3 mA, while the Cc zero and the common-gate corner stay fixed.
      - blocker
      - The common-gate current tracks the pass current through a 1/500 replica, mirrored 1:16 into the X and BAL sinks, and thirteen matched PMOS units return most of it into GATE and BAL. Cc is 3 pF. The loop bench loads the regulator with an ideal current sink.
-     - stability row at 0.1, 0.3, 1, 3 and 10 mA at every corner: worst 48.7 degrees (ff_hot_rchigh, 0.1 mA), 50.7 to 58.7 degrees at tt. ``make mismatch`` (doc/records/mismatch.rst): 47.3 to 53.5 degrees at 0.1 mA over 30 samples at tt, and at least 52.3 degrees at the other loads. ``make crossings``: at least 48.5 degrees at seven crossings. ``make ringdown`` (doc/records/ringdown.rst): a 0.8 to 1.2 mA step with 20 ns edges at tt, ss_cold and ff_hot moves the output by 53 to 80 mV and rings at 4.0 to 5.4 MHz, with each swing about a hundredth of the one before, and settles within 1 mV in 157 to 179 ns (the step down included).
+     - stability row at 0.1, 0.3, 1, 3 and 10 mA at every corner: worst 47.3 degrees (ss_cold, 0.3 mA), 54.4 to 59.1 degrees at tt. ``make mismatch`` (doc/records/mismatch.rst): 47.3 to 53.5 degrees at 0.1 mA over 30 samples at tt, and at least 52.3 degrees at the other loads. ``make crossings``: at least 48.5 degrees at seven crossings. ``make ringdown`` (doc/records/ringdown.rst): a 0.9 to 1.1 mA step with 20 ns edges at tt, ss_cold and ff_hot moves the output by 27 to 37 mV and rings at 3.8 to 4.9 MHz, with each swing about a hundredth of the one before, and settles within 1 mV in 118 to 190 ns (the step down included).
    * - R15
      - Cff lowers the common-gate corner near the light-load crossover, and restoring it with fixed common-gate current would break the iq row.
      - serious
@@ -118,10 +118,10 @@ The plan was reviewed before any design work, against the specification, by read
      - Each copy has its own reference and enable. The figure rose by 1.9 dB at tt, 1.8 V, so the bench had been pessimistic. The records that use the bench were run again.
      - psr_1m row (above); the model bench's own closed-loop copy agrees with the psr bench to the printed digit (40.889 dB at tt, 1.8 V).
    * - M2
-     - At 10 mA the loop gain falls to 1.2 to 6.3 dB near 14 to 21 MHz and rises again before it crosses at 100 to 126 MHz, where the pm row reads it. A slightly lower gain there would add crossings.
-     - minor
-     - None needed. The phase at the dip is -69 to -87 degrees, so a crossing there would have 93 degrees of margin or more, and the phase stays above -149 degrees from 1 MHz up to the crossing.
-     - ``loop`` curves at 10 mA (loop_curves.txt of each run folder, drawn in the datasheet); pm row 58.2 degrees at tt, 10 mA.
+     - At 10 mA the loop gain falls to 1.2 to 6.3 dB near 14 to 21 MHz and rises again before it crosses at 100 to 126 MHz, where the pm row reads it. The dip is a notch, a pair of lightly damped zeros. Near 20 MHz the main path through the amplifier and the Cc path through the common gate reach GATE 159 degrees apart and within 0.4 dB of each other (ss_cold). The closed loop rings next to the zeros whatever the margin at the crossover, and a step from 8 to 10 mA rang at 17 to 18 MHz and decayed by 0.575 a period at ss_cold.
+     - serious
+     - This row first judged the dip harmless from the margin at the crossover and the phase at the dip, which was wrong. The heavy-load tail in ldo_erramp is now mirrored 1:1 instead of 1:2. The main path is 4 to 5 dB lower from 13 to 20 MHz, so the two paths meet near 13 MHz, 142 degrees apart (design failures, section Ring at 10 mA). The loop bench prints the depth of the dip (dip_db), and the ring-down steps stay inside the load range.
+     - ring_decay_up and ring_decay_down at every corner, 0.1, 1 and 10 mA: worst 0.170 and 0.116 (ss_cold, 10 mA, against 0.575 and 0.456 before), 0.084 or less elsewhere. ``loop`` at 10 mA: dip_db 2.64 dB at ss_cold, 1.97 dB at tt, 1.65 dB at ff_hot and 0.38 dB at ff_hot_rchigh (4.93, 3.39, 2.44 and 0.95 dB before), 0 at every lighter load, and pm_deg 54.0 to 61.3 degrees. The cost is in the design failures: psr_1m worst 34.7 dB (ff_hot, 1.8 V), and the vout row's least sample 1.4801 V.
    * - T1
      - Every corner, 0.1 to 10 mA in 100 ns. With no answer from the pass the 20 pF falls by t^2/2C, 150 mV at 7.8 ns, and by then Cc has moved the gate about 51 mV. The committed design fell to 0.83 V (626 mV at tt).
      - serious

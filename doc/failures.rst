@@ -134,15 +134,37 @@ Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is
 
 The overshoot row is still missed (204 to 294 mV in the sign-off run named in the README). A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). The row stays in the pending list.
 
-Ring-down at 10 mA, ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ring-down row, new with the large-signal path, holds the decay of a step from 0.8 to 1.2 times the load. At ss_cold, 10 mA the second dip is 0.546 of the first and the second peak 0.433, against 0.3, in the sign-off run named in the README. The ring is 12 to 19 MHz, where the loop gain dips before its 100 MHz crossover (design review M2). The design before ldo_slew read 0.642 there in a ring-down run of the same bench, so the path did not cause it. No fix has been tried yet, and the rows stay in the pending list.
-
 Untrimmed spread at 0.1 mA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Over 30 samples, mean plus 3 sigma at 0.1 mA is 1.5268 V at tt, 1.95 V, against the project's 1.522 V. The light-load offset and the second-stage and mirror mismatch are the causes (section Load shift), and the resizing that the contribution table calls for is not done yet.
+
+Ring at 10 mA
+-------------
+
+The ring-down rows hold the decay of a load step of a fifth of the load. With the step at 8 to 10 mA, ss_cold read 0.575 for the second dip and 0.456 for the second peak, against 0.3, and the loop gain at 10 mA dipped by 4.9 dB near 21 MHz before it crossed at 111 MHz with 57 degrees. The design before ldo_slew rang the same way, so the path did not cause it. The notes below come from loop and ringdown decks run at ss_cold, 10 mA, on the extracted core, with each change made in a copy of the netlist.
+
+Two paths in opposite phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each path from VOUT to GATE was broken in turn in a copy of the loop bench, by feeding the divider or Cc from VOUT through a large inductor with a large capacitor to ground, so the operating point stays put and the loop gain holds one path. At 20 MHz the main path through the amplifier gives 11.9 dB at 157 degrees and the Cc path through the common gate 12.3 dB at -44 degrees. They are 159 degrees apart and within 0.4 dB of each other, so their sum is 3.3 dB. This is a pair of lightly damped zeros, and the closed loop rings next to them, at 17 to 18 MHz. The main path lags this far because its Cc zero (its transconductance over Cc) sat well above the first-stage pole near 11 MHz. At ss_cold the 1:2 heavy-load tail gave 25 uA of the 36 uA tail at 10 mA, a larger share than at tt or ff_hot.
+
+The heavy-load tail is now mirrored 1:1, by a copy of its diode. The main path is 4 to 5 dB lower from 13 to 20 MHz, so the two paths meet near 13 MHz, 142 degrees apart. The decay is 0.170 up and 0.116 down at ss_cold, 10 mA, and the dip 2.6 dB. A 1.5:1 mirror left 0.36 and 0.26. The change acts at heavy load only, and it has a price there. The loop gain at 1 MHz, 10 mA falls from 41.1 to 37.7 dB at tt, and the rejection at 1 MHz from 36.2 to 34.7 dB at its worst corner (ff_hot, 1.8 V). The output's sigma at 10 mA over 30 samples rises from 4.1 to 5.6 mV (tt, 1.75 V, schematic), because the mismatch of the tracking sinks and the PMOS sources is referred to the input through the lower transconductance. The overshoot of the 100 ns edge rises from 294 to 306 mV at ff_hot, while the load shift at ff_hot_rchigh improves from -10.6 to -9.6 mV.
+
+A larger Cc
+~~~~~~~~~~~
+
+A 4.05 pF Cc with the 1:2 tail lifted the Cc path above the main one and gave 0.297 and 0.215, but the margin at 10 mA fell from 57.3 to 48.8 degrees. With the 1:1 tail, 3.36 pF cost the 0.3 mA margin at ss_cold (43.2 degrees), because the crossover rises with Cc while the common-gate corner falls.
+
+A lower common-gate corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A resistor in series with Cc (ideal, in a copy) adds to the common gate's input resistance and lowers its corner at every load. At 1.2 kOhm the dip was gone and the margin at 10 mA was 60 degrees, but the decay stayed at 0.40 and 0.33 and the 0.3 mA margin fell to 38.6 degrees. A 1 pF capacitor from X to ground gave 0.51 and 0.40 and 40.2 degrees at 0.3 mA. Capping the tracking current at 10 uA, which lowers the common-gate current and its corner at heavy load alone, cut the dip to 1.6 dB and left 0.44 and 0.33. The depth of the dip alone does not set the ring, so the rows judge the step itself.
+
+A bypass on the common gate's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VCG has no capacitance of its own and sits behind about 70 kOhm, so it follows BAL and GATE through the overlap capacitance of the two common gates. A 2 pF capacitor from VCG to ground (ideal, in a copy) made the loop cross at 17 MHz with 20 degrees. That motion is part of the compensation, so the node must not be bypassed, and its extracted capacitance (43 fF) is worth 1 dB of the dip.
 
 Benches and the model
 ---------------------

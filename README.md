@@ -40,32 +40,32 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table, with ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 3 signoff/ldo.toml` of the commit that last changed this table, with ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.5232 V (least 1.4835 V) | ff_hot, 1.95 V | met, extracted core |
-| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 36.2 dB | ff_hot, 1.8 V | met, extracted core |
-| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 52.9 deg | ff_hot, 0.1 mA | met, extracted core |
-| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 46.2 deg | ss_cold, 0.3 mA | met, extracted core |
-| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 201.9 mV | ff_hot | met, extracted core |
-| Wake-up to within 2% of final, 1 mA | 10 us max | 2.46 us | ss_cold | met, extracted core |
-| Ground current at 0.1 mA | 200 uA max | 126.1 uA | tt | met, extracted core |
+| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.5232 V (least 1.4801 V) | ff_hot, 1.95 V | met, extracted core |
+| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 34.7 dB | ff_hot, 1.8 V | met, extracted core |
+| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 53.0 deg | ff_hot, 0.1 mA | met, extracted core |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 47.3 deg | ss_cold, 0.3 mA | met, extracted core |
+| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 202.1 mV | ff_hot | met, extracted core |
+| Wake-up to within 2% of final, 1 mA | 10 us max | 2.56 us | ss_cold | met, extracted core |
+| Ground current at 0.1 mA | 200 uA max | 125.9 uA | tt | met, extracted core |
 | Supply current in power-down | 5 uA max | 1.02 uA | ff_hot | met, extracted core |
-| Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.5051 V | tt | met, extracted core |
+| Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.5052 V | tt | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.5106 V | ff_hot_rchigh | met, extracted core |
-| Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.5058 V | ff_hot_rchigh | met, extracted core |
-| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.43 dB | ff_hot_rchigh, 1.95 V | met, model against extracted core |
-| Rejection at 1 MHz, stretch | 30 dB min | 36.2 dB | ff_hot, 1.8 V | met, extracted core |
-| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.59 dB | tt | missed, extracted core |
-| Undershoot, 0.1 to 10 mA in 100 ns (project) | 200 mV max | 194.5 mV | tt | met, extracted core |
-| Overshoot, 10 to 0.1 mA in 100 ns (project) | 200 mV max | 293.9 mV | ff_hot | missed, extracted core |
-| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.998 us | ff_hot_rchigh | met, extracted core |
-| Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.546 | ss_cold, 10 mA | missed, extracted core |
-| Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5268 V | tt, 1.95 V | missed, extracted core |
-| Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4824 V | tt, 1.75 V | met, extracted core |
+| Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.5061 V | ff_hot_rchigh | met, extracted core |
+| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.57 dB | ss_cold, 1.95 V | met, model against extracted core |
+| Rejection at 1 MHz, stretch | 30 dB min | 34.7 dB | ff_hot, 1.8 V | met, extracted core |
+| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.66 dB | tt | missed, extracted core |
+| Undershoot, 0.1 to 10 mA in 100 ns (project) | 200 mV max | 197.4 mV | tt | met, extracted core |
+| Overshoot, 10 to 0.1 mA in 100 ns (project) | 200 mV max | 306.1 mV | ff_hot | missed, extracted core |
+| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.999 us | ff_hot_rchigh | met, extracted core |
+| Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.170 | ss_cold, 10 mA | met, extracted core |
+| Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5270 V | tt, 1.95 V | missed, extracted core |
+| Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4788 V | tt, 1.75 V | met, extracted core |
 
-The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -6.8 mV at tt and -4.9 mV at ss_cold, but -10.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step of a fifth of the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA, with steps that stay inside the load range (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA). The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
+The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.58 us of EN falling and sits below 0.022 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -5.6 mV at tt and -3.2 mV at ss_cold, but -9.6 mV at ff_hot_rchigh, outside the 8 mV bound. Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step of a fifth of the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA, with steps that stay inside the load range (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA). The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
 Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
 
