@@ -127,17 +127,62 @@ Window comparators on FB
 
 A pair on FB and VREF with 2:1 current ratios made a window of about 25 mV at FB, and the two outputs pulled the gate down and up. The output then sat in a 250 ns limit cycle of 1.35 to 1.80 V at 0.1 mA. A path proportional to the output level acts on the gate as a second integrator, so with the pass and the 20 pF it leaves the loop with no phase. The path must follow the derivative of the output, as Cc does.
 
-Dead-zoned differentiators, kept
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Dead-zoned differentiators on VIN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is held against a threshold sink of 15 uA, so the path is dead at rest and its excess current is mirrored ten times into the gate. The first cut (0.5 pF, pfet_01v8 diodes of 4/0.5) fired only 9 to 10 ns into the edge, because the diode sat in moderate inversion and SDN followed VOUT in voltage mode with little current gain. Wider diodes (20/0.5, weak inversion) and 1 pF brought the undershoot to 225 mV. A gain of twenty at the output rang at 100 MHz once the pass current was high. The rising detector fired on the recovery from each undershoot, so a hold-off now blocks each side for about 30 ns after the other fires. lvt output devices, which need less swing on TDN, gave 167 to 194 mV of undershoot at the four corners on the extracted core.
-
-The overshoot row is still missed (204 to 294 mV in the sign-off run named in the README). A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). The row stays in the pending list.
+Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is held against a threshold sink of 15 uA, so the path is dead at rest and its excess current is mirrored ten times into the gate. The first cut (0.5 pF, pfet_01v8 diodes of 4/0.5) fired only 9 to 10 ns into the edge, because the diode sat in moderate inversion and SDN followed VOUT in voltage mode with little current gain. Wider diodes (20/0.5, weak inversion) and 1 pF brought the undershoot to 225 mV. A gain of twenty at the output rang at 100 MHz once the pass current was high. The rising detector fired on the recovery from each undershoot, so a hold-off now blocks each side for about 30 ns after the other fires. lvt output devices, which need less swing on TDN, gave 167 to 194 mV of undershoot at the four corners on the extracted core. The overshoot stayed at 204 to 294 mV. A pull-up of twice the width or pfet_01v8_lvt output devices made the falling side chatter at ff_hot (345 mV and a latch at 1.24 V). This path was replaced, for the reasons in the next section.
 
 Untrimmed spread at 0.1 mA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Over 30 samples, mean plus 3 sigma at 0.1 mA is 1.5268 V at tt, 1.95 V, against the project's 1.522 V. The light-load offset and the second-stage and mirror mismatch are the causes (section Load shift), and the resizing that the contribution table calls for is not done yet.
+
+Large-signal path immune to the supply
+--------------------------------------
+
+The first path met the 100 ns undershoot row only by firing in bursts, and its falling detector was a PMOS diode on VIN held to VOUT by 1 pF, so the supply fired it. In ``signoff sim`` runs of the linestep and immunity benches at tt, 1.85 V, a 100 mV, 1 ns supply step moved the output 126 mV at 0.1 mA (26 mV with the path removed), and a 100 mV sine at 100 MHz moved its mean by +296 mV at 0.1 mA and +264 mV at 1 mA (-0.2 to +0.1 mV removed). The fastload bench counted 9 turning points in the 0.1 to 10 mA edge at tt. The notes below come from single runs of copies of the fastload, loop, iq and pd decks on the extracted core, with each variant of ldo_slew in a copy of the netlist. Fastload is at tt, the loop at ss_cold, 0.3 mA, where the margin is smallest, and pd at ff_hot, 1.95 V.
+
+Common gate on VSS with a fixed threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The falling detector became a common gate referred to VSS (Cs into its source, its gate biased from a diode on VSS), and the rising one an NMOS diode, each mirrored against a threshold of twice its bias into a pull-down or a pull-up. No VIN step reaches them. The first cut used pfet_01v8 for the detector's mirror, whose threshold left the common gate 30 mV of Vds, so it never acted as a common gate (517 mV undershoot). With lvt mirrors and a gain of ten it fired 6 ns into the edge, because TD must swing 0.4 V on 60 fF before the pull-down conducts. With small lvt devices on TD, 1 pF sense capacitors and no limit on the drive, the undershoot was 203 mV but the output turned 7 times in the edge. A gain of twenty gave 202 mV with 9 turns and a 197 mV overshoot inside the rising edge. Each burst overdrives the pass above the load, the output rises, the detector stops, and the load catches up again, 15 to 17 ns later.
+
+A drive limit from a pair on GATE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PMOS pair compared GATE with a diode-connected replica of the pass and limited the pull-down to Iref/(Iref + Ipass) of about 300 uA, so the drive fell as the pass current rose. The undershoot was 366 mV with 5 turns. Lower limits (about 150 uA) gave 457 to 473 mV and still 5 turns, because the bursts come from the delay of the detector, not from the size of the drive.
+
+The replica in the threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 1/200 replica of the pass, added to each threshold, stopped the path above about 2 mA. The response had 3 turns but the undershoot was 407 mV at 43 ns. Between 1 and 4 mA the main amplifier moves the gate by about 1.7 mV/ns (about 20 uA into 12 pF), which is just below what the 100 ns ramp needs, so the pass falls behind the load once the path stops.
+
+Gain schedule by current steering, kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pull-down current is split between GATE and VIN by an NMOS pair whose gates differ by nVt ln(Ipass/Iref), so GATE gets Iref/(Iref + Ipass) of it and the path's own loop gain falls as the pass gm rises. With Iref near 0.24 mA the output dipped once (1 turn) and reached 432 mV. Iref of 1 mA gave 338 mV with 5 turns, and 0.5 mA with 2 pF sense capacitors 308 mV, also with 5 turns. The first pair sat on diodes stacked on a common node that also carried the replica current, so its common source rose above GATE at heavy load and the GATE-side device conducted backwards into the gate. The output fell to -1.4 V under the load sink. The diodes are now separate and longer than the pair, so the common source sits 0.3 to 0.5 V below GATE. Hold capacitors on the pair's gates gave 413 mV with 3 turns, without them 463 mV with 1 turn, and they were left out.
+
+Sense capacitance against the rest margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each sense capacitor loads VOUT through a low-impedance node at rest. With 1 pF each the margin at ss_cold, 0.3 mA fell from 51.7 to 47.2 degrees in the copy of the loop deck, and to 44.5 degrees in ``signoff sim`` of the loop bench, below the 45-degree row. The cost was 1.8 degrees at 0.5 pF each and 1.0 degree at 0.4 pF. We took 0.4 pF, which reads 48.0 degrees in ``signoff sim`` of the loop bench, and the undershoot rose to about 530 mV at tt. A smaller dead zone, to keep the threshold in mV/ns with the smaller Cs, was tried with mirror ratios of 6:5 and 3:2 and with bias units of half the size. Channel-length modulation and the unequal units closed a dead zone each time, so the path conducted at rest. The output sat 2.6 to 40 mV off, and with the half units the margin fell to 42.6 degrees.
+
+A level pair
+~~~~~~~~~~~~
+
+An NMOS pair compared VOUT with VOUT through 200 kOhm and 1 pF, and fed its currents into the two detectors, so that a slow droop would add drive where the derivative has none. It cost 31 uA of quiescent current (147 uA at tt), the margin at ss_cold, 0.3 mA fell to 34.8 degrees, and the undershoot was 477 mV.
+
+Power-down leakage
+~~~~~~~~~~~~~~~~~~
+
+With lvt steering devices the supply current in power-down was 1.60 uA at ff_hot, against 0.055 uA with the path removed. The pair (from GATE, pulled to VIN) and the replica (83 nA) leaked, and the lvt detector mirror leaked through its floating diode node. The pair is now nfet_01v8, the replica sits behind a switch gated by the bias, and an inverter from NBIAS pulls the mirror's gate to VIN and the pair's gates to VSS when EN is low. The supply current is 0.137 uA there.
+
+The first sign-off run of this path read the output 46 mV low at 0.1 mA at ff_hot_rchigh (1.4659 V), and the vout, regulation, startup and load_shift rows failed there. TU rests about 70 mV below VIN, and at 85 C the lvt pull-up leaked several microamperes into the gate, more than the amplifier's light-load drive can absorb. The pull-up and its diode are now pfet_01v8, and a copy of the output-level deck read 1.5123 V there (1.5110 V with the path removed).
+
+What the path does not reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every form that met the 200 mV undershoot row did it by bursts, and every smooth form left 300 to 530 mV at tt. A derivative path delivers a charge proportional to the droop, and its gain is bounded by its own loop once the pass current is above 1 mA, while the main amplifier at light load moves the gate only slowly. The overshoot of the falling edge is set in its last 10 ns, when the pass must lose its last decade of current, and none of these pull-ups changed it by more than 17 mV. fast_undershoot, fast_overshoot, fast_settle (at ff_hot_rchigh) and fast_bursts stay in the pending list with their figures.
 
 Ring at 10 mA
 -------------
