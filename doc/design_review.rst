@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5) and of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 6 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5), of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3), and of the review of that path's waveforms and its supply immunity (U1 to U6, V1 to V7), which led to the present path. The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 5 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +125,13 @@ The plan was reviewed before any design work, against the specification, by read
    * - T1
      - Every corner, 0.1 to 10 mA in 100 ns. With no answer from the pass the 20 pF falls by t^2/2C, 150 mV at 7.8 ns, and by then Cc has moved the gate about 51 mV. The committed design fell to 0.83 V (626 mV at tt).
      - serious
-     - ldo_slew adds two dead-zoned differentiators from VOUT into the gate (1 pF each in ldo_senscap), with a hold-off between them. The fastload bench steps the load with 100 ns edges and prints the drop at 5 and 10 ns and the gate's move at 8 ns.
-     - fast_undershoot row: 167 to 194 mV over the four corners. fast_overshoot row missed (204 to 294 mV), in the pending list. The gate moves 21 to 70 mV in the first 8 ns, short of the 75 mV budget at every corner but ff_hot.
+     - ldo_slew adds a large-signal path into the gate. Its first form met the row in bursts and let the supply in (U1, U2), and the present form (U1 to U4) is smooth but weaker. The fastload bench steps the load with 100 ns edges and prints the drop at 5 and 10 ns and the gate's move at 8 ns.
+     - fast_undershoot row missed: 469 to 592 mV over the four corners (537 mV at tt), in the pending list with the seven forms tried (design failures, section Large-signal path immune to the supply).
    * - T2
      - tt, 0.1 mA. A linear path big enough for the fast edge adds twice the Cc admittance at the 4.3 to 5.1 MHz crossover.
      - serious
-     - Each side of ldo_slew holds its mirror copy (10 uA) against a 15 uA threshold sink, so its output device is off at rest and adds no transadmittance. The loop bench includes it, because ldo_slew sits in ldo_drive.
-     - stability and pm rows with the path in place (54.1 degrees at tt, 0.1 mA, single run ``signoff sim signoff/ldo.toml loop --corner tt``). The 30-sample loop record at 0.1 mA is not run yet (pending list).
+     - Each side of ldo_slew holds its mirror copy (5 uA) against a 10 uA threshold, so its output device is off at rest. What remains at rest is the load of the sense capacitors on VOUT, so they are 0.4 pF each (V1).
+     - stability and pm rows with the path in place: 49.1 degrees worst (ss_cold, 0.3 mA). ``make path-loop`` compares the loop with and without the path (V1).
    * - T4
      - ff_hot and ff_hot_rchigh, 1.95 V. Untrimmed, the systematic part and the load shift leave too little for the random part.
      - serious
@@ -145,15 +145,80 @@ The plan was reviewed before any design work, against the specification, by read
    * - F1
      - 10 to 0.1 mA in 100 ns, every corner. The rising side of ldo_slew starts only about 90 ns into the edge, because TUP must swing from 1.68 to about 1.08 V before the pull-up conducts. It peaks at 33 uA at tt, and takes 22 mV off the overshoot.
      - blocker
-     - None yet. A stronger or lvt pull-up made the falling side chatter at ff_hot (design failures).
-     - fast_overshoot row, missed (204 to 294 mV) and in the pending list.
+     - The rising detector is now an NMOS diode on VSS against a 10 uA threshold, and its pull-up is fed by a 1/20 replica of the pass (U3). It still acts only in the last 10 ns of the edge, where the overshoot is set, and no pull-up tried moved the overshoot by more than 17 mV.
+     - fast_overshoot row, missed (236 to 397 mV) and in the pending list.
    * - F2
      - tt, 0.1 mA, a 100 mV step on VIN with a 1 ns edge. SDN is a diode to VIN held to VOUT by 1 pF, so a fast VIN rise fires the falling side, and the output overshoots by 124 mV against 28 mV with the path disabled (39 against 28 mV with a 10 ns edge).
      - serious
-     - None yet. No row covers line steps. A sense diode referred to VSS, or a VIN-coupled copy that cancels the step, would remove it.
-     - Copies of the fastload deck with a supply step, run outside the sign-off. Listed in the pending file.
+     - Both detectors are referred to VSS (U1), and the linestep bench now covers line steps.
+     - line_step row: 53.9 mV worst (ff_hot, 10 mA), 26 mV or less at 0.1 mA.
    * - F3
      - tt, 0.1 to 10 mA in 100 ns. After 60 mV of drop the pull-down carries 0.1 uA against the 150 uA budget, and before 150 mV of drop it has put 0.48 pC on the gate against 0.9 pC.
      - serious
-     - None yet. The undershoot row is met with 2.8% to spare at tt.
-     - fast_undershoot row (166.9 to 194.5 mV), fastload's gate_8ns_mv (21 to 70 mV against about 75 mV).
+     - Not met. The sense capacitors are now 0.4 pF (V1), so the path puts less charge on the gate than the first form.
+     - fast_undershoot row, missed and in the pending list.
+   * - U1
+     - Every corner, a supply edge. The falling detector was a PMOS diode on VIN held to VOUT by 1 pF, so a rising supply fired it. At tt, 1.85 V a 100 mV, 1 ns step moved the output 126 mV at 0.1 mA (26 mV with the path removed), and a 100 mV sine at 100 MHz moved its mean by +296 mV at 0.1 mA and +264 mV at 1 mA (within 0.3 mV removed).
+     - blocker
+     - The falling detector is a common gate on SDN whose gate is biased from diodes on VSS, and the rising one an NMOS diode on SUP. The mirrors on VIN that follow are driven by currents.
+     - line_step row: 53.9 mV worst over every corner and load (ff_hot, 10 mA). supply_immunity row: -0.98 to +0.16 mV at every corner, load and frequency.
+   * - U2
+     - tt, 0.1 to 10 mA in 100 ns. The first path's own loop crossed far above its mirror's poles once the pass current was high, so it fired in bursts: 9 turning points in the edge.
+     - serious
+     - The pull-down is split between GATE and VIN by an NMOS pair steered from a 1/200 replica of the pass, so GATE gets Iref/(Iref + Ipass) of it with Iref near 0.24 mA. The path's own loop gain falls as the pass gm rises.
+     - fast_bursts row: 3 at tt, ss_cold and ff_hot_rchigh, where the output dips, recovers a few mV and dips again as the main amplifier lags the ramp, and 1 at ff_hot. The design with the path removed also reads 3. Missed, in the pending list.
+   * - U3
+     - tt and ff_hot, 10 to 0.1 mA in 100 ns. The first pull-up drove the gate past its final value, and the output fell 137 mV below its final level 150 ns after the overshoot.
+     - serious
+     - The pull-up is fed by a 1/20 replica of the pass, so its drive falls with the pass current. The falling detector now acts on that fall (TD rises while the output drops).
+     - fast_undershoot reads both edges: the falling edge reads 68 to 134 mV against its final level.
+   * - U4
+     - ff_hot, 1.95 V, power-down. The first path raised the supply current from 0.055 to 1.02 uA.
+     - minor
+     - An inverter from NBIAS pulls the detector mirror's gate to VIN and the steering gates to VSS when EN is low, and the replica sits behind a switch gated by the bias.
+     - ipd row: 0.136 uA at ff_hot (0.055 uA with the path removed, so the path adds 0.08 uA).
+   * - U5
+     - ss_cold, 10 mA. The loop gain dips near 21 MHz and a 20% load step rang with a decay of 0.55 a period.
+     - serious
+     - As M2.
+     - ring_decay_up and ring_decay_down rows: 0.181 and 0.132 worst (ss_cold, 10 mA).
+   * - U6
+     - ff_hot_rchigh, fast_settle. The row was met at 0.998 us against 1 us.
+     - minor
+     - No change of its own.
+     - fast_settle row: 0.978 us worst (ff_hot_rchigh, falling edge), 0.73 to 0.78 us at the other corners.
+   * - V1
+     - 0.1 mA, every corner, path at rest. A rest load of the path costs margin: the first path read 46.2 degrees worst against 48.7 degrees without it.
+     - serious
+     - The detectors' output devices are off at rest, so the load left is the sense capacitors on VOUT through their low-impedance nodes. With 1 pF each the margin at ss_cold, 0.3 mA fell by 4.5 degrees in a copy of the loop deck, and the stability row failed (44.5 degrees). They are 0.4 pF each.
+     - stability row: 49.1 degrees worst (ss_cold, 0.3 mA). The record of ``make path-loop`` gives the margin with and without the path at every stability load and corner.
+   * - V2
+     - ff_hot, 0.1 to 10 mA in 100 ns. The gate charge needs Cc and the path together, and TRK is too slow to schedule the gain.
+     - serious
+     - The gain schedule comes from an unfiltered replica of the pass. The charge budget is not met: with 0.4 pF sense capacitors the path fires about 8 ns into the edge.
+     - fast_undershoot row, missed (pending list); fastload's gate_8ns_mv.
+   * - V3
+     - tt and ff_hot, 10 to 0.1 mA in 100 ns. A differentiator stops when the slope ends, so the charge already on the gate carries it past the last decade.
+     - serious
+     - The pull-up's drive is bounded by the pass's own current through the replica that feeds it.
+     - fast_undershoot and fast_overshoot over both excursions of each edge (U3).
+   * - V4
+     - 1 mA, every corner. The rectification was found at 1 mA, while the new rows were planned at 0.1 and 10 mA.
+     - serious
+     - line_step and supply_immunity run at 0.1, 1 and 10 mA.
+     - line_step and supply_immunity rows (U1).
+   * - V5
+     - ss_cold and ff_hot. A 100 mV excursion about the corner's own supply leaves the supply range, and the ring-down steps left the load range.
+     - serious
+     - Both supply rows run at 1.85 V with each corner's process and temperature. The ring-down steps are 0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA.
+     - line_step, supply_immunity, ring_decay rows.
+   * - V6
+     - 10 mA. The line-step budget of 50 mV was below the design without the path (49 to 52 mV).
+     - minor
+     - Budget 55 mV, row 60 mV.
+     - line_step row: 53.9 mV worst (ff_hot, 10 mA). A copy of the design with the path removed read 51.3 mV at tt, 10 mA on the same bench.
+   * - V7
+     - ff_hot_rchigh. Reading each excursion against the final level alone would take the load shift off the undershoot.
+     - minor
+     - fastload reads each extreme against the larger of its distance from the level before the edge and from the final level.
+     - fast_undershoot and fast_overshoot rows.

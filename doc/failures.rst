@@ -194,7 +194,7 @@ Two paths in opposite phase
 
 Each path from VOUT to GATE was broken in turn in a copy of the loop bench, by feeding the divider or Cc from VOUT through a large inductor with a large capacitor to ground, so the operating point stays put and the loop gain holds one path. At 20 MHz the main path through the amplifier gives 11.9 dB at 157 degrees and the Cc path through the common gate 12.3 dB at -44 degrees. They are 159 degrees apart and within 0.4 dB of each other, so their sum is 3.3 dB. This is a pair of lightly damped zeros, and the closed loop rings next to them, at 17 to 18 MHz. The main path lags this far because its Cc zero (its transconductance over Cc) sat well above the first-stage pole near 11 MHz. At ss_cold the 1:2 heavy-load tail gave 25 uA of the 36 uA tail at 10 mA, a larger share than at tt or ff_hot.
 
-The heavy-load tail is now mirrored 1:1, by a copy of its diode. The main path is 4 to 5 dB lower from 13 to 20 MHz, so the two paths meet near 13 MHz, 142 degrees apart. The decay is 0.170 up and 0.116 down at ss_cold, 10 mA, and the dip 2.6 dB. A 1.5:1 mirror left 0.36 and 0.26. The change acts at heavy load only, and it has a price there. The loop gain at 1 MHz, 10 mA falls from 41.1 to 37.7 dB at tt, and the rejection at 1 MHz from 36.2 to 34.7 dB at its worst corner (ff_hot, 1.8 V). The output's sigma at 10 mA over 30 samples rises from 4.1 to 5.6 mV (tt, 1.75 V, schematic), because the mismatch of the tracking sinks and the PMOS sources is referred to the input through the lower transconductance. The overshoot of the 100 ns edge rises from 294 to 306 mV at ff_hot, while the load shift at ff_hot_rchigh improves from -10.6 to -9.6 mV.
+The heavy-load tail is now mirrored 1:1, by a copy of its diode. The main path is 4 to 5 dB lower from 13 to 20 MHz, so the two paths meet near 13 MHz, 142 degrees apart. The decay is 0.170 up and 0.116 down at ss_cold, 10 mA, and the dip 2.6 dB. A 1.5:1 mirror left 0.36 and 0.26. The change acts at heavy load only, and it has a price there. The loop gain at 1 MHz, 10 mA falls from 41.1 to 37.7 dB at tt, and the rejection at 1 MHz from 36.2 to 34.7 dB at its worst corner (ff_hot, 1.8 V). The output's sigma at 10 mA over 30 samples rises from 4.1 to 5.6 mV (tt, 1.75 V, schematic), because the mismatch of the tracking sinks and the PMOS sources is referred to the input through the lower transconductance. The overshoot of the 100 ns edge rises from 294 to 306 mV at ff_hot, while the load shift at ff_hot_rchigh improves from -10.6 to -9.6 mV. The output noise at 10 mA, tt rises from 674 to 931 nV/rtHz at 1 kHz and from 69.5 to 95.2 uV rms from 10 Hz to 100 kHz (``make noise``). A copy of the noise deck on the core before this change read 674 nV/rtHz with and without ldo_slew, so the rise comes from the lower tail current at 10 mA, not from the path.
 
 A larger Cc
 ~~~~~~~~~~~
