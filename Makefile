@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -115,6 +115,9 @@ yield: records-layouts
 # on the schematic, since the bench steps the instances of the blocks' own netlists
 contributions: python-packages
 	$(PYTHON) scripts/contributions.py --jobs $(JOBS)
+
+path-loop: records-layouts
+	$(PYTHON) scripts/path_loop.py --jobs $(JOBS)
 
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
