@@ -37,7 +37,8 @@ def run_bench(folder, bench, standin, params=None, standin_params=None):
     (folder / "blocks").mkdir()
     (folder / "benches" / f"{bench}.sp").write_text(deck)
     header = "".join(f".param {name}={value}\n" for name, value in (standin_params or {}).items())
-    (folder / "blocks" / "ldo_all.sp").write_text(header + (CASES / standin).read_text())
+    standins = [standin] if isinstance(standin, str) else standin
+    (folder / "blocks" / "ldo_all.sp").write_text(header + "".join((CASES / name).read_text() for name in standins))
 
     result = subprocess.run([ngspice, "-b", f"{bench}.sp"], cwd=folder / "benches",
                             capture_output=True, text=True, timeout=120)
@@ -105,22 +106,41 @@ def test_immunity_missing_block_fails(tmp_path):
 
 # FAST LOAD EDGES
 
+PATH_STANDIN = "fastload_standin_path.sp"
+
 # The output settles lower after the step up in the first stand-in and higher in the second, so
 # each extreme is read against the level before its edge in one and the level after it in the other.
 # Each has a turning point just past the 100 ns of its burst, which a longer window would count.
 
 def test_fastload_second_excursion_after_the_step_up(tmp_path):
-    figures = run_bench(tmp_path, "fastload", "fastload_standin_up.sp")
+    figures = run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", PATH_STANDIN])
     assert figures["undershoot_mv"] == pytest.approx([175, 56], abs=0.02)
     assert figures["overshoot_mv"] == pytest.approx([102, 202], abs=0.02)
     assert figures["turns"] == [3, 1]
 
 
 def test_fastload_second_excursion_after_the_step_down(tmp_path):
-    figures = run_bench(tmp_path, "fastload", "fastload_standin_down.sp")
+    figures = run_bench(tmp_path, "fastload", ["fastload_standin_down.sp", PATH_STANDIN])
     assert figures["undershoot_mv"] == pytest.approx([105, 205], abs=0.02)
     assert figures["overshoot_mv"] == pytest.approx([252, 103], abs=0.02)
     assert figures["turns"] == [1, 3]
+
+
+def test_fastload_path_current(tmp_path):
+    run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", PATH_STANDIN])
+    rows = [[float(item) for item in line.split()]
+            for line in (tmp_path / "benches" / "fastload_wave.txt").read_text().splitlines()]
+    assert all(len(row) == 8 for row in rows)
+    path_ua = {round(row[0] * 1e9): row[7] for row in rows}
+    # sink 100 uA, then source 40 uA, and nothing between
+    assert path_ua[12030] == pytest.approx(-100, abs=0.01)
+    assert path_ua[20050] == pytest.approx(40, abs=0.01)
+    assert path_ua[16000] == pytest.approx(0, abs=1e-6)
+
+
+def test_fastload_without_path_fails(tmp_path):
+    with pytest.raises(DeckFailure, match="path_ua"):
+        run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", "fastload_standin_nopath.sp"])
 
 
 def test_fastload_run_that_stops_fails(tmp_path):
