@@ -125,8 +125,12 @@ def table(corners, loads, with_path, without, cost):
 
 def verdict_text(cost):
     (corner, load), most = worst(cost)
-    over = sorted(key for key, value in cost.items() if value > BUDGET_DEG)
-    text = (f"The path costs at most {most:.2f} degrees of phase margin, at {corner} and {load * 1e3:g} mA. ")
+    over = [key for key, value in cost.items() if value > BUDGET_DEG]
+    (gain_corner, gain_load), gain = min(cost.items(), key=lambda item: item[1])
+    text = f"The path costs at most {most:.2f} degrees of phase margin, at {corner} and {load * 1e3:g} mA. "
+    if gain < 0:
+        text += (f"Where the cost is negative the path adds margin, by up to {-gain:.2f} degrees at "
+                 f"{gain_corner} and {gain_load * 1e3:g} mA. ")
     if not over:
         return text + f"The budget of {BUDGET_DEG:g} degree holds at every stability load and corner.\n\n"
     points = ", ".join(f"{corner} at {load * 1e3:g} mA ({cost[(corner, load)]:.2f})" for corner, load in over)

@@ -72,6 +72,10 @@ class CostTests(unittest.TestCase):
         text = path_loop.verdict_text(cost)
         self.assertIn("at most 1.50 degrees of phase margin, at ss_cold and 0.1 mA", text)
         self.assertIn("exceeded at ss_cold at 0.1 mA (1.50).", text)
+        self.assertIn("adds margin, by up to 2.00 degrees at tt and 0.1 mA", text)
+        both = path_loop.verdict_text({("tt", 1e-4): 1.25, ("ss_cold", 1e-4): 1.5, ("tt", 1e-2): 0.5})
+        self.assertIn("exceeded at tt at 0.1 mA (1.25), ss_cold at 0.1 mA (1.50).", both)
+        self.assertNotIn("adds margin", both)
         held = path_loop.verdict_text({("tt", 1e-4): 1.0, ("tt", 1e-2): -3.0})
         self.assertIn("holds at every stability load and corner", held)
 
