@@ -368,6 +368,43 @@ def draw_wave(run, source, out, bench, file, title, second, window=None):
     plots.save(figure, out)
 
 
+FAST_EDGES = [("0.1 to 10 mA at 12 us", 12e-6), ("10 to 0.1 mA at 20 us", 20e-6)]
+FAST_WINDOW_US = (-0.1, 1.0)
+
+
+def edge_windows(times, vectors, edges=FAST_EDGES, window=FAST_WINDOW_US):
+    """Time from each edge in us and the vectors over the window about it."""
+    windows = []
+    for label, edge in edges:
+        kept = [index for index, time in enumerate(times)
+                if window[0] <= (time - edge) * 1e6 <= window[1]]
+        if len(kept) < 2:
+            raise DatasheetError(f"the wave has no points from {window[0]} to {window[1]} us about {edge * 1e6:g} us")
+        windows.append((label, [(times[index] - edge) * 1e6 for index in kept],
+                        [[vector[index] for index in kept] for vector in vectors]))
+    return windows
+
+
+def draw_fastload(run, source, out):
+    """VOUT, GATE and the path's current into GATE about both edges of the 100 ns step."""
+    import plots
+    times, (vout, gate, _, path) = read_wrdata(folder(run, "fastload", TYPICAL_CORNER) / "fastload_wave.txt", 4)
+    windows = edge_windows(times, [vout, gate, path])
+    figure, grid = plots.plt.subplots(3, 2, figsize=(6.4, 5.2), sharex="col", sharey="row")
+    for column, (label, micro, values) in enumerate(windows):
+        for row, (vector, color) in enumerate(zip(values, ("C0", "C1", "C2"))):
+            grid[row][column].plot(micro, vector, linewidth=1.1, color=color)
+            grid[row][column].grid(True, linewidth=0.3)
+        grid[0][column].set_title(label, fontsize=8)
+        grid[2][column].set_xlabel("time from the edge (us)")
+    for row, label in enumerate(("VOUT (V)", "GATE (V)", "path into GATE (uA)")):
+        grid[row][0].set_ylabel(label, fontsize=8)
+    figure.suptitle(textwrap.fill("Load step 0.1 to 10 mA and back, 100 ns edges, tt, with ldo_slew's current "
+                                  f"into GATE, from {source}", 90), fontsize=8)
+    figure.tight_layout()
+    plots.save(figure, out)
+
+
 def draw_noise(path, out):
     import plots
     path = Path(path)
@@ -406,6 +443,7 @@ def write_plots(run, out, noise):
         ("loadstep.png", lambda path: draw_wave(
             run, source, path, "loadstep", "loadstep_wave.txt", "Load step 0.1 to 10 mA and back, 1 us edges, tt",
             ("load (mA)", 1e3), (10, 28))),
+        ("fastload.png", lambda path: draw_fastload(run, source, path)),
         ("wakeup.png", lambda path: draw_wave(
             run, source, path, "wakeup", "wakeup_wave.txt", "Wake-up from EN at 1 mA (1.5 kohm), tt",
             ("EN (V)", 1), (0, 8))),

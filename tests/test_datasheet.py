@@ -83,6 +83,42 @@ class WrdataTests(unittest.TestCase):
                 ds.read_wrdata(CASES / name, count)
 
 
+# FAST LOAD PLOT
+
+class FastloadTests(unittest.TestCase):
+    def test_windows_about_each_edge(self):
+        times, (vout, gate, _, path) = ds.read_wrdata(CASES / "fastload_wave.txt", 4)
+        (up, up_times, (up_vout, _, up_path)), (down, down_times, (_, down_gate, down_path)) = \
+            ds.edge_windows(times, [vout, gate, path])
+        self.assertEqual((up, down), ("0.1 to 10 mA at 12 us", "10 to 0.1 mA at 20 us"))
+        self.assertEqual([round(time, 6) for time in up_times], [-0.05, 0.0, 0.5])
+        self.assertEqual(up_vout, [1.505, 1.504, 1.3])
+        self.assertEqual(up_path, [0.03, 0.03, -70.0])
+        self.assertEqual([round(time, 6) for time in down_times], [-0.05, 0.3])
+        self.assertEqual((down_gate, down_path), ([0.768, 0.97], [0.01, 0.2]))
+
+    def test_window_without_points_fails(self):
+        times, vectors = ds.read_wrdata(CASES / "fastload_wave.txt", 4)
+        with self.assertRaises(ds.DatasheetError):
+            ds.edge_windows(times, vectors, edges=[("late", 25e-6)])
+
+    def test_drawn_from_a_run_and_old_wave_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = Path(folder) / "spec" / "fastload" / "tt" / "fastload_wave.txt"
+            wave.parent.mkdir(parents=True)
+            wave.write_text((CASES / "fastload_wave.txt").read_text())
+            out = Path(folder) / "fastload.png"
+            ds.draw_fastload(folder, "a test run", out)
+            self.assertGreater(out.stat().st_size, 1000)
+            # the bench before the path's current wrote three vectors
+            wave.write_text((CASES / "fastload_wave_old.txt").read_text())
+            with self.assertRaises(ds.DatasheetError):
+                ds.draw_fastload(folder, "a test run", out)
+            wave.unlink()
+            with self.assertRaises(ds.DatasheetError):
+                ds.draw_fastload(folder, "a test run", out)
+
+
 # NETLISTS
 
 class NetlistTests(unittest.TestCase):
