@@ -97,7 +97,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_5meg_db, psr_gain_2meg_db (ldo against ldo_reg), nocff_1meg_db and cff_gain_1meg_db (Cff taken off VIN), pass Vsd and Vdsat, the three curves for the records |
 | `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE, and dip_db with dip_mhz, the deepest dip of the gain between 1 MHz and the crossover below the highest gain above it (records only) |
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
-| `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges |
+| `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges, and for the datasheet the waveforms with ldo_slew's current into GATE |
 | `benches/linestep.sp` | excursion_mv after each edge of a 100 mV supply step with 1 ns edges, up and back, then down and back |
 | `benches/immunity.sp` | shift_mv, the output's mean under a 100 mV supply sine at `freq` against the quiet output |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
@@ -117,12 +117,13 @@ The longer runs are make targets outside CI. Each writes a generated record into
 |---|---|---|
 | `make sweep` | `psrcap_sweep.rst`, `doc/psr_curves.png` | ldo_psrcap from 0 to 20 pF and Cff from 0 to 1.5 times its value: psr at tt, loop at every corner, loadstep at tt and ff_hot_rchigh |
 | `make crossings` | `crossings.rst` | every bench but iq and ringdown at seven crossings of process, supply, temperature and passives |
-| `make mismatch` | `mismatch.rst` | psr and loop at tt with 30 mismatch samples |
+| `make mismatch` | `mismatch.rst` | psr at 1.8 and 1.95 V and loop at 0.1, 0.3, 1, 3 and 10 mA, at tt with 30 mismatch samples |
 | `make ringdown` | `ringdown.rst`, `doc/ringdown.png` | ringdown at 1 mA at tt, ss_cold and ff_hot |
 | `make noise` | `noise.rst`, `build/noise/noise.json` for the datasheet plot | noise at tt |
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make yield` | `yield.rst` | dc at tt, ss_cold and ff_hot, 1.75 and 1.95 V, with 300 mismatch samples from the seed 777: mean, sigma, the 3 and 4 sigma bounds and the count outside 1.475 to 1.525 V at 0.1 and 10 mA |
 | `make contributions` | `contributions.rst` | the contrib bench at tt, ss_cold, ff_hot and ff_hot_rchigh on the schematic: each matched group's sigma at the output from the kit's mismatch constants and its gain, at 0.1 and 10 mA, against 300 samples of dc, and the systematic output |
+| `make path-loop` | `path_loop.rst` | loop at 0.1, 0.3, 1, 3 and 10 mA at every corner, on the design and on a copy in `build/path_loop` without xslew, xsense and the wire loads of SDN and SUP: both margins and the margin that the path costs, against the 1 degree budget |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 
 The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first. The measures of the fastload, linestep and immunity decks are tested in plain ngspice on stand-ins for the ldo subcircuit that make known outputs.
