@@ -52,8 +52,8 @@ Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C),
 
 The following figures are records rather than rows. Each is on the extracted core.
 
-- Output noise at 10 mA, tt: 674 nV/rtHz at 1 kHz, 109 nV/rtHz at 100 kHz and 69.5 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
-- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 38.1 to 43.8 dB at 1.8 V, and phase margin at 0.1 mA 47.3 to 53.5 degrees (``make mismatch``, doc/records/mismatch.rst).
+- Output noise at 10 mA, tt: 931 nV/rtHz at 1 kHz, 146 nV/rtHz at 100 kHz and 95.2 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
+- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 38.4 to 40.6 dB at 1.8 V, and phase margin at 0.1 mA 47.8 to 57.2 degrees with a sigma of 2.0 degrees (``make mismatch``, doc/records/mismatch.rst).
 - Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 36.3 dB or more and phase margin 48.5 degrees or more (``make crossings``, doc/records/crossings.rst).
 - The small-signal model agrees with the transistors within 0.7 dB at 1 MHz at 0.1, 1 and 10 mA, and within 3.9 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
 
@@ -64,17 +64,21 @@ The curves are drawn by ``make datasheet`` from the run folders of the same sign
 
 .. image:: datasheet/psr.png
 
-Supply rejection of the macro, without ldo_psrcap, and with Cff returned to a quiet copy of VIN. The gate capacitor costs about 1.5 dB near 2 MHz, because the loop and the source ratio of the compensator already hold the gate on VIN, while Cff adds 6.3 dB at 1 MHz.
+Supply rejection of the macro, without ldo_psrcap, and with Cff returned to a quiet copy of VIN. The gate capacitor costs about 1.5 dB near 2 MHz, because the loop and the source ratio of the compensator already hold the gate on VIN, while Cff adds 8.5 dB at 1 MHz.
 
 .. image:: datasheet/loop.png
 
-Loop gain and phase with an ideal current-sink load at 0.1, 1 and 10 mA. At 10 mA the gain dips to 3.0 dB near 18 MHz, with the phase at -83 degrees, before it crosses at 119 MHz.
+Loop gain and phase with an ideal current-sink load at 0.1, 1 and 10 mA. At 10 mA the gain dips to 5.7 dB near 16 MHz, with the phase at -64 degrees, before it crosses at 115 MHz.
 
 .. image:: datasheet/noise.png
 
 .. image:: datasheet/loadstep.png
 
 Load step from 0.1 to 10 mA and back, with 1 us edges.
+
+.. image:: datasheet/fastload.png
+
+Load step from 0.1 to 10 mA and back with 100 ns edges, about each edge, from the same sign-off run as the table (``signoff run signoff/ldo.toml`` in build/signoff/ldo). The lowest panel is ldo_slew's current into GATE, the drain current of its pull-up (xmpu) less that of the GATE-side device of its pull-down (xmqa), as the fastload bench saves them. A negative current pulls the gate down. The gate charge of the path's pass replicas (xms3, xmur, xmru) and the share of the pull-down steered to VIN (xmqb) are not included. After the rising edge the pull-down sinks more than 10 uA only from 9 to 16 ns, with a peak of 71 uA, and the output falls by 537 mV. After the falling edge the pull-up stays below 0.25 uA and the output rises by 282 mV.
 
 .. image:: datasheet/wakeup.png
 
