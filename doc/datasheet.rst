@@ -102,7 +102,9 @@ The drawn core is 100.9 um by 116.2 um (11721 um2) with 114 devices, clean in Ma
 Open items
 ----------
 
-- The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.5 mV at ff_hot_rchigh and -8.7 mV at ff_hot, and -8.6 mV at tt, 85 C. At light load the amplifier's offset moves with the gate voltage. Six attempts are recorded in the design failures, and the row stays in the pending list.
+- The 100 ns load edges are not met: the output falls by up to 592 mV and rises by up to 397 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path now keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
+- The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.4 mV at ff_hot_rchigh and -8.6 mV at ff_hot. Six attempts are recorded in the design failures, and the row stays in the pending list.
+- The untrimmed spread at 0.1 mA (mean plus 3 sigma over 30 samples) reads 1.5264 V at tt, 1.95 V against the project's 1.522 V.
 - The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.5 dB.
 - The pair's drain voltage is checked on the schematic only, because probes inside the drawn core void a run.
 - The output voltage is untrimmed, and the macro is specified to 10 mA.

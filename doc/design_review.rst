@@ -131,7 +131,7 @@ The plan was reviewed before any design work, against the specification, by read
      - tt, 0.1 mA. A linear path big enough for the fast edge adds twice the Cc admittance at the 4.3 to 5.1 MHz crossover.
      - serious
      - Each side of ldo_slew holds its mirror copy (5 uA) against a 10 uA threshold, so its output device is off at rest. What remains at rest is the load of the sense capacitors on VOUT, so they are 0.4 pF each (V1).
-     - stability and pm rows with the path in place: 49.1 degrees worst (ss_cold, 0.3 mA). ``make path-loop`` compares the loop with and without the path (V1).
+     - stability and pm rows with the path in place: 49.1 degrees worst (ss_cold, 0.3 mA). ``make mismatch``: 49.27 to 55.51 degrees at 0.1 mA, tt over 30 samples. ``make path-loop`` compares the loop with and without the path (V1).
    * - T4
      - ff_hot and ff_hot_rchigh, 1.95 V. Untrimmed, the systematic part and the load shift leave too little for the random part.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed before any design work, against the specification, by read
      - 0.1 mA, every corner, path at rest. A rest load of the path costs margin: the first path read 46.2 degrees worst against 48.7 degrees without it.
      - serious
      - The detectors' output devices are off at rest, so the load left is the sense capacitors on VOUT through their low-impedance nodes. With 1 pF each the margin at ss_cold, 0.3 mA fell by 4.5 degrees in a copy of the loop deck, and the stability row failed (44.5 degrees). They are 0.4 pF each.
-     - stability row: 49.1 degrees worst (ss_cold, 0.3 mA). The record of ``make path-loop`` gives the margin with and without the path at every stability load and corner.
+     - stability row: 49.1 degrees worst (ss_cold, 0.3 mA). ``make path-loop`` (doc/records/path_loop.rst) reads a cost of 1.73 degrees at ff_hot_rchigh, 1 mA and 1.17 degrees at ss_cold, 0.3 mA, over the 1 degree budget, and a gain of up to 3.25 degrees elsewhere. The budget miss is in the pending list.
    * - V2
      - ff_hot, 0.1 to 10 mA in 100 ns. The gate charge needs Cc and the path together, and TRK is too slow to schedule the gain.
      - serious

@@ -165,7 +165,7 @@ The pull-down current is split between GATE and VIN by an NMOS pair whose gates 
 Sense capacitance against the rest margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each sense capacitor loads VOUT through a low-impedance node at rest. With 1 pF each the margin at ss_cold, 0.3 mA fell from 51.7 to 47.2 degrees in the copy of the loop deck, and to 44.5 degrees in ``signoff sim`` of the loop bench, below the 45-degree row. The cost was 1.8 degrees at 0.5 pF each and 1.0 degree at 0.4 pF. We took 0.4 pF, which reads 48.0 degrees in ``signoff sim`` of the loop bench, and the undershoot rose to about 530 mV at tt. A smaller dead zone, to keep the threshold in mV/ns with the smaller Cs, was tried with mirror ratios of 6:5 and 3:2 and with bias units of half the size. Channel-length modulation and the unequal units closed a dead zone each time, so the path conducted at rest. The output sat 2.6 to 40 mV off, and with the half units the margin fell to 42.6 degrees.
+Each sense capacitor loads VOUT through a low-impedance node at rest. With 1 pF each the margin at ss_cold, 0.3 mA fell from 51.7 to 47.2 degrees in the copy of the loop deck, and to 44.5 degrees in ``signoff sim`` of the loop bench, below the 45-degree row. The cost was 1.8 degrees at 0.5 pF each and 1.0 degree at 0.4 pF. We took 0.4 pF, which reads 48.0 degrees in ``signoff sim`` of the loop bench (49.1 degrees in the sign-off run with the 1:1 heavy-load tail). ``make path-loop`` still reads a cost of 1.73 degrees at ff_hot_rchigh, 1 mA and 1.17 degrees at ss_cold, 0.3 mA, over the plan's 1 degree, which would need about 0.25 pF. We kept 0.4 pF, and the undershoot rose to about 530 mV at tt. A smaller dead zone, to keep the threshold in mV/ns with the smaller Cs, was tried with mirror ratios of 6:5 and 3:2 and with bias units of half the size. Channel-length modulation and the unequal units closed a dead zone each time, so the path conducted at rest. The output sat 2.6 to 40 mV off, and with the half units the margin fell to 42.6 degrees.
 
 A level pair
 ~~~~~~~~~~~~
