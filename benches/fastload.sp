@@ -16,7 +16,7 @@ iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m {12u + edge} 10m 20u 10m {20u +
 
 * the drain currents of ldo_slew's pull-up and of its pull-down's GATE-side device
 .save v(vout) v(xdut.gate) @iload[current]
-+ @m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xreg.xdrive.xslew.xmqa.msky130_fd_pr__nfet_01v8[id]
 .tran 0.5n 28u 10u 0.5n
 .control
@@ -163,7 +163,7 @@ print settle_us
 * PATH CURRENT
 * ngspice gives a pfet's id as the current out of its drain and an nfet's as the current into
 * it, so the path's current into GATE is the pull-up's id less the pull-down's.
-let path_ua = 1e6*(@m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xdut.xreg.xdrive.xslew.xmqa.msky130_fd_pr__nfet_01v8[id])
+let path_ua = 1e6*(@m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreg.xdrive.xslew.xmqa.msky130_fd_pr__nfet_01v8[id])
 
 * waveforms for the datasheet, on six digits because every run folder keeps its file
 set numdgt=6

@@ -13,14 +13,14 @@ vps PS VSS 1.8
 vgd GD VSS pwl(0 0 12.01u 0 12.0101u 1.3 12.05u 1.3 12.0501u 0)
 vgu GU VSS pwl(0 1.8 20.02u 1.8 20.0201u 0.5 20.08u 0.5 20.0801u 1.8)
 xmqa GATE GD VSS VSS sky130_fd_pr__nfet_01v8
-xmpu GATE GU PS PS sky130_fd_pr__pfet_01v8_lvt
+xmpu GATE GU PS PS sky130_fd_pr__pfet_01v8
 .ends standin_slew
 
 .subckt sky130_fd_pr__nfet_01v8 d g s b
 msky130_fd_pr__nfet_01v8 d g s b standin_nfet w=1u l=1u
 .ends
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
-msky130_fd_pr__pfet_01v8_lvt d g s b standin_pfet w=1u l=1u
+.subckt sky130_fd_pr__pfet_01v8 d g s b
+msky130_fd_pr__pfet_01v8 d g s b standin_pfet w=1u l=1u
 .ends
 .model standin_nfet nmos level=1 vto=0.8 kp=800u
 .model standin_pfet pmos level=1 vto=-0.8 kp=320u
