@@ -56,9 +56,10 @@ xmuo TU TU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps
 xmpu GATE TU PS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PULL-UP LIMIT
-* A 1/20 replica of the pass feeds the pull-up, so its drive falls with the pass current
-* and it cannot turn the pass off below the lightest load.
-xmru PS GATE VIN VIN sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
+* A 1/200 replica of the pass feeds the pull-up, so its drive falls with the pass current
+* and it cannot turn the pass off below the lightest load. A 1/20 replica added 0.3 pF to
+* GATE and cost 10 to 20 mV of the 1 us undershoot.
+xmru PS GATE VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * POWER-DOWN
 * NBIAS falls to VSS with EN, and PDN and ENP follow it. DD goes to VIN and the steering

@@ -29,7 +29,7 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
 | ldo_core | VIN VSS VREF VOUT GATE NBIAS X | ldo_erramp, ldo_comp, ldo_divider (drawn) |
 | ldo_erramp | VIN VSS INP INN OUT NBIAS BAL TRK | nfet_01v8_lvt pair with RCM-set gain and load-tracking tails, pfet_01v8_lvt second stage into a self-biased cascode mirror |
 | ldo_comp | VIN VSS X INJ NBIAS BAL TRK | common gate from X into GATE and its copy into BAL, 1/500 replica of the pass, 16 sink units and 13 PMOS source units a side |
-| ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: a common gate on SDN and a diode on SUP, both referred to VSS, each dead-zoned against twice its bias; the pull-down is split between GATE and VIN by a pair steered from a 1/200 replica of the pass, and the pull-up is fed by a 1/20 replica; off when NBIAS falls (schematic) |
+| ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: a common gate on SDN and a diode on SUP, both referred to VSS, each dead-zoned against twice its bias; the pull-down is split between GATE and VIN by a pair steered from a 1/200 replica of the pass, and the pull-up is fed by a 1/200 replica; off when NBIAS falls (schematic) |
 | ldo_senscap | VOUT SDN SUP | the two 0.4 pF sense capacitors of ldo_slew, cap_mim_m3_1 |
 | ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
 | ldo_divider | TOP FB VSS | five equal res_high_po units, two over three |
