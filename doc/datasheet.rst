@@ -78,7 +78,7 @@ Load step from 0.1 to 10 mA and back, with 1 us edges.
 
 .. image:: datasheet/fastload.png
 
-Load step from 0.1 to 10 mA and back with 100 ns edges, about each edge, from the same sign-off run as the table (``signoff run signoff/ldo.toml`` in build/signoff/ldo). The lowest panel is ldo_slew's current into GATE, the drain current of its pull-up (xmpu) less that of the GATE-side device of its pull-down (xmqa), as the fastload bench saves them. A negative current pulls the gate down. The gate charge of the path's pass replicas (xms3, xmur, xmru) and the share of the pull-down steered to VIN (xmqb) are not included. After the rising edge the pull-down sinks more than 10 uA only from 9 to 16 ns, with a peak of 71 uA, and the output falls by 537 mV. After the falling edge the pull-up does not conduct (its current stays below 1 pA), and the output rises by 282 mV.
+Load step from 0.1 to 10 mA and back with 100 ns edges, about each edge, from the same sign-off run as the table (``signoff run signoff/ldo.toml`` in build/signoff/ldo). The lowest panel is ldo_slew's current into GATE, the drain current of its pull-up (xmpu) less that of the GATE-side device of its pull-down (xmqa), as the fastload bench saves them. A negative current pulls the gate down. The gate charge of the path's pass replicas (xms3, xmur, xmru) and the share of the pull-down steered to VIN (xmqb) are not included. After the rising edge the pull-down sinks more than 10 uA only from 9 to 16 ns, with a peak of 71 uA, and the output falls by 523 mV. After the falling edge the pull-up does not conduct (its current stays below 1 pA), and the output rises by 281 mV.
 
 .. image:: datasheet/wakeup.png
 
@@ -102,7 +102,7 @@ The drawn core is 100.9 um by 116.2 um (11721 um2) with 114 devices, clean in Ma
 Open items
 ----------
 
-- The 100 ns load edges are not met: the output falls by up to 592 mV and rises by up to 397 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path now keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
+- The 100 ns load edges are not met: the output falls by up to 577 mV and rises by up to 391 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path now keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
 - The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.4 mV at ff_hot_rchigh and -8.6 mV at ff_hot. Six attempts are recorded in the design failures, and the row stays in the pending list.
 - The untrimmed spread at 0.1 mA (mean plus 3 sigma over 30 samples) reads 1.5264 V at tt, 1.95 V against the project's 1.522 V.
 - The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.5 dB.

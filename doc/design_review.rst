@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5), of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3), and of the review of that path's waveforms and its supply immunity (U1 to U6, V1 to V7), which led to the present path. The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 6 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5), of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3), and of the review of that path's waveforms and its supply immunity (U1 to U6, V1 to V7), which led to the present path, and of a review of the present path by a reviewer who read only the specification, the plan and its netlists and ran copies of the benches (P1 to P4). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 5 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +126,12 @@ The plan was reviewed before any design work, against the specification, by read
      - Every corner, 0.1 to 10 mA in 100 ns. With no answer from the pass the 20 pF falls by t^2/2C, 150 mV at 7.8 ns, and by then Cc has moved the gate about 51 mV. The committed design fell to 0.83 V (626 mV at tt).
      - serious
      - ldo_slew adds a large-signal path into the gate. Its first form met the row in bursts and let the supply in (U1, U2), and the present form (U1 to U4) is smooth but weaker. The fastload bench steps the load with 100 ns edges and prints the drop at 5 and 10 ns and the gate's move at 8 ns.
-     - fast_undershoot row missed: 469 to 592 mV over the four corners (537 mV at tt), in the pending list with the seven forms tried (design failures, section Large-signal path immune to the supply).
+     - fast_undershoot row missed: 458 to 577 mV over the four corners (523 mV at tt), in the pending list with the seven forms tried (design failures, section Large-signal path immune to the supply).
    * - T2
      - tt, 0.1 mA. A linear path big enough for the fast edge adds twice the Cc admittance at the 4.3 to 5.1 MHz crossover.
      - serious
      - Each side of ldo_slew holds its mirror copy (5 uA) against a 10 uA threshold, so its output device is off at rest. What remains at rest is the load of the sense capacitors on VOUT, so they are 0.4 pF each (V1).
-     - stability and pm rows with the path in place: 49.1 degrees worst (ss_cold, 0.3 mA). ``make mismatch``: 49.27 to 55.51 degrees at 0.1 mA, tt over 30 samples. ``make path-loop`` compares the loop with and without the path (V1).
+     - stability and pm rows with the path in place: 48.2 degrees worst (ss_cold, 0.3 mA). ``make mismatch``: 49.26 to 55.41 degrees at 0.1 mA, tt over 30 samples. ``make path-loop`` compares the loop with and without the path (V1).
    * - T4
      - ff_hot and ff_hot_rchigh, 1.95 V. Untrimmed, the systematic part and the load shift leave too little for the random part.
      - serious
@@ -145,8 +145,8 @@ The plan was reviewed before any design work, against the specification, by read
    * - F1
      - 10 to 0.1 mA in 100 ns, every corner. The rising side of ldo_slew starts only about 90 ns into the edge, because TUP must swing from 1.68 to about 1.08 V before the pull-up conducts. It peaks at 33 uA at tt, and takes 22 mV off the overshoot.
      - blocker
-     - The rising detector is now an NMOS diode on VSS against a 10 uA threshold, and its pull-up is fed by a 1/20 replica of the pass (U3). It still acts only in the last 10 ns of the edge, where the overshoot is set, and no pull-up tried moved the overshoot by more than 17 mV.
-     - fast_overshoot row, missed (236 to 397 mV) and in the pending list.
+     - The rising detector is now an NMOS diode on VSS against a 10 uA threshold, and its pull-up is fed by a 1/200 replica of the pass (U3). It still acts only in the last 10 ns of the edge, where the overshoot is set, and no pull-up tried moved the overshoot by more than 17 mV.
+     - fast_overshoot row, missed (235 to 391 mV) and in the pending list.
    * - F2
      - tt, 0.1 mA, a 100 mV step on VIN with a 1 ns edge. SDN is a diode to VIN held to VOUT by 1 pF, so a fast VIN rise fires the falling side, and the output overshoots by 124 mV against 28 mV with the path disabled (39 against 28 mV with a 10 ns edge).
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before any design work, against the specification, by read
      - Every corner, a supply edge. The falling detector was a PMOS diode on VIN held to VOUT by 1 pF, so a rising supply fired it. At tt, 1.85 V a 100 mV, 1 ns step moved the output 126 mV at 0.1 mA (26 mV with the path removed), and a 100 mV sine at 100 MHz moved its mean by +296 mV at 0.1 mA and +264 mV at 1 mA (within 0.3 mV removed).
      - blocker
      - The falling detector is a common gate on SDN whose gate is biased from diodes on VSS, and the rising one an NMOS diode on SUP. The mirrors on VIN that follow are driven by currents.
-     - line_step row: 53.9 mV worst over every corner and load (ff_hot, 10 mA). supply_immunity row: -0.98 to +0.16 mV at every corner, load and frequency.
+     - line_step row: 53.9 mV worst over every corner and load (ff_hot, 10 mA). supply_immunity row: -0.97 mV worst at every corner, load and frequency.
    * - U2
      - tt, 0.1 to 10 mA in 100 ns. The first path's own loop crossed far above its mirror's poles once the pass current was high, so it fired in bursts: 9 turning points in the edge.
      - serious
@@ -170,8 +170,8 @@ The plan was reviewed before any design work, against the specification, by read
    * - U3
      - tt and ff_hot, 10 to 0.1 mA in 100 ns. The first pull-up drove the gate past its final value, and the output fell 137 mV below its final level 150 ns after the overshoot.
      - serious
-     - The pull-up is fed by a 1/20 replica of the pass, so its drive falls with the pass current. The falling detector now acts on that fall (TD rises while the output drops).
-     - fast_undershoot reads both edges: the falling edge reads 68 to 134 mV against its final level.
+     - The pull-up is fed by a 1/200 replica of the pass, so its drive falls with the pass current. The falling detector now acts on that fall (TD rises while the output drops).
+     - fast_undershoot reads both edges: the falling edge reads 70 to 135 mV against its final level.
    * - U4
      - ff_hot, 1.95 V, power-down. The first path raised the supply current from 0.055 to 1.02 uA.
      - minor
@@ -186,12 +186,12 @@ The plan was reviewed before any design work, against the specification, by read
      - ff_hot_rchigh, fast_settle. The row was met at 0.998 us against 1 us.
      - minor
      - No change of its own.
-     - fast_settle row: 0.978 us worst (ff_hot_rchigh, falling edge), 0.73 to 0.78 us at the other corners.
+     - fast_settle row: 0.979 us worst (ff_hot_rchigh, falling edge), 0.7 to 0.8 us at the other corners.
    * - V1
      - 0.1 mA, every corner, path at rest. A rest load of the path costs margin: the first path read 46.2 degrees worst against 48.7 degrees without it.
      - serious
      - The detectors' output devices are off at rest, so the load left is the sense capacitors on VOUT through their low-impedance nodes. With 1 pF each the margin at ss_cold, 0.3 mA fell by 4.5 degrees in a copy of the loop deck, and the stability row failed (44.5 degrees). They are 0.4 pF each.
-     - stability row: 49.1 degrees worst (ss_cold, 0.3 mA). ``make path-loop`` (doc/records/path_loop.rst) reads a cost of 1.73 degrees at ff_hot_rchigh, 1 mA and 1.17 degrees at ss_cold, 0.3 mA, over the 1 degree budget, and a gain of up to 3.25 degrees elsewhere. The budget miss is in the pending list.
+     - stability row: 48.2 degrees worst (ss_cold, 0.3 mA). ``make path-loop`` (doc/records/path_loop.rst) reads a cost of up to 2.37 degrees (ff_hot_rchigh, 1 mA) and over 1 degree at four points, and a gain of up to 3.0 degrees elsewhere. The budget miss is in the pending list.
    * - V2
      - ff_hot, 0.1 to 10 mA in 100 ns. The gate charge needs Cc and the path together, and TRK is too slow to schedule the gain.
      - serious
@@ -222,3 +222,23 @@ The plan was reviewed before any design work, against the specification, by read
      - minor
      - fastload reads each extreme against the larger of its distance from the level before the edge and from the final level.
      - fast_undershoot and fast_overshoot rows.
+   * - P1
+     - ff_hot and ff_hot_rchigh, 0.1 mA, path at rest. TU rested 85 mV below VIN and the lvt pull-up carried 1.6 to 2.2 uA into GATE, so the light-load output read 1.4556 to 1.4913 V over 30 samples at ff_hot (vout row missed) and the low-frequency loop gain fell by about 20 dB. Found by a review of the path that read only the specification, the plan and the netlists, and ran copies of the benches with the path in place and removed.
+     - blocker
+     - The pull-up and its diode are pfet_01v8.
+     - vout row: 1.4812 to 1.5214 V. regulation row: 1.5124 V worst (ff_hot_rchigh). fast_settle: 0.979 us.
+   * - P2
+     - Every corner, 0.1 to 10 mA in 100 ns, same review. The pull-down needs Cs dV/dt above 5 uA (12.5 mV/ns on 0.4 pF), carries 0.05 uA or less at 60 mV of drop, peaks at 71 to 90 uA when the output is already about 260 mV down, and sends more of its charge to VIN than to GATE once the pass passes about 0.25 mA. The undershoot is 460 to 620 mV, against 500 to 700 mV with the path removed.
+     - blocker
+     - None within the plan's rules and the rest-margin budget (design failures, section Large-signal path immune to the supply).
+     - fast_undershoot, fast_overshoot and fast_bursts rows, missed and in the pending list.
+   * - P3
+     - 0.1 to 10 mA in 1 us, and 0.1 to 1 and 1 to 10 mA in 100 ns, same review. The 1/20 replica feeding the pull-up (200 um) added about 0.3 pF to GATE, and the 1 us undershoot read 257.4 mV at ff_hot against 237.4 mV with the path removed.
+     - serious
+     - The replica is 1/200 (20 um). The pull-up barely conducts on the 100 ns edge with either size.
+     - undershoot row: 239.3 mV worst (tt), against 246.4 mV with the 1/20 replica in the sign-off run before it.
+   * - P4
+     - Loop bench at the stability loads, same review. The path took 3.3 degrees at ff_hot, 1 mA, mostly through the leaking pull-up of P1.
+     - minor
+     - As P1 and V1.
+     - ``make path-loop``: up to 2.37 degrees (ff_hot_rchigh, 1 mA), in the pending list; stability row met at 48.2 degrees.

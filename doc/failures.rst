@@ -165,7 +165,7 @@ The pull-down current is split between GATE and VIN by an NMOS pair whose gates 
 Sense capacitance against the rest margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each sense capacitor loads VOUT through a low-impedance node at rest. With 1 pF each the margin at ss_cold, 0.3 mA fell from 51.7 to 47.2 degrees in the copy of the loop deck, and to 44.5 degrees in ``signoff sim`` of the loop bench, below the 45-degree row. The cost was 1.8 degrees at 0.5 pF each and 1.0 degree at 0.4 pF. We took 0.4 pF, which reads 48.0 degrees in ``signoff sim`` of the loop bench (49.1 degrees in the sign-off run with the 1:1 heavy-load tail). ``make path-loop`` still reads a cost of 1.73 degrees at ff_hot_rchigh, 1 mA and 1.17 degrees at ss_cold, 0.3 mA, over the plan's 1 degree, which would need about 0.25 pF. We kept 0.4 pF, and the undershoot rose to about 530 mV at tt. A smaller dead zone, to keep the threshold in mV/ns with the smaller Cs, was tried with mirror ratios of 6:5 and 3:2 and with bias units of half the size. Channel-length modulation and the unequal units closed a dead zone each time, so the path conducted at rest. The output sat 2.6 to 40 mV off, and with the half units the margin fell to 42.6 degrees.
+Each sense capacitor loads VOUT through a low-impedance node at rest. With 1 pF each the margin at ss_cold, 0.3 mA fell from 51.7 to 47.2 degrees in the copy of the loop deck, and to 44.5 degrees in ``signoff sim`` of the loop bench, below the 45-degree row. The cost was 1.8 degrees at 0.5 pF each and 1.0 degree at 0.4 pF. We took 0.4 pF, which reads 48.0 degrees in ``signoff sim`` of the loop bench (48.2 degrees in the sign-off run with the 1:1 heavy-load tail). ``make path-loop`` still reads a cost of up to 2.37 degrees (ff_hot_rchigh, 1 mA), over the plan's 1 degree at four points, which would need about 0.25 pF. We kept 0.4 pF, and the undershoot rose to about 530 mV at tt. A smaller dead zone, to keep the threshold in mV/ns with the smaller Cs, was tried with mirror ratios of 6:5 and 3:2 and with bias units of half the size. Channel-length modulation and the unequal units closed a dead zone each time, so the path conducted at rest. The output sat 2.6 to 40 mV off, and with the half units the margin fell to 42.6 degrees.
 
 A level pair
 ~~~~~~~~~~~~
@@ -178,6 +178,8 @@ Power-down leakage
 With lvt steering devices the supply current in power-down was 1.60 uA at ff_hot, against 0.055 uA with the path removed. The pair (from GATE, pulled to VIN) and the replica (83 nA) leaked, and the lvt detector mirror leaked through its floating diode node. The pair is now nfet_01v8, the replica sits behind a switch gated by the bias, and an inverter from NBIAS pulls the mirror's gate to VIN and the pair's gates to VSS when EN is low. The supply current is 0.137 uA there.
 
 The first sign-off run of this path read the output 46 mV low at 0.1 mA at ff_hot_rchigh (1.4659 V), and the vout, regulation, startup and load_shift rows failed there. TU rests about 70 mV below VIN, and at 85 C the lvt pull-up leaked several microamperes into the gate, more than the amplifier's light-load drive can absorb. The pull-up and its diode are now pfet_01v8, and a copy of the output-level deck read 1.5123 V there (1.5110 V with the path removed).
+
+A review of the path with the design before that change also found that the 1/20 pass replica feeding the pull-up (200 um by 0.25 um, about 0.3 pF on GATE) made moderate edges worse. The 1 us undershoot read 244.6 mV at tt and 257.4 mV at ff_hot, against 233.1 and 237.4 mV with the path removed, and 236.5 mV at tt with only that replica's gate moved to VIN. The pull-up barely conducts on the 100 ns edge, so the replica is now 1/200 (20 um).
 
 What the path does not reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

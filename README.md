@@ -42,30 +42,30 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 6 signoff/ldo.toml` of the commit that last changed this table, with the reworked ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 5 signoff/ldo.toml` of the commit that last changed this table, with the reworked ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.5214 V (least 1.4812 V) | ff_hot, 1.95 V | met, extracted core |
-| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 34.5 dB | ff_hot, 1.8 V | met, extracted core |
-| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 50.6 deg | ff_hot, 0.1 mA | met, extracted core |
-| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 49.1 deg | ss_cold, 0.3 mA | met, extracted core |
-| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 246.4 mV | tt | met, extracted core |
-| Wake-up to within 2% of final, 1 mA | 10 us max | 2.17 us | ss_cold | met, extracted core |
+| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 34.6 dB | ff_hot, 1.8 V | met, extracted core |
+| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 50.7 deg | ff_hot, 0.1 mA | met, extracted core |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 48.2 deg | ss_cold, 0.3 mA | met, extracted core |
+| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 239.3 mV | tt | met, extracted core |
+| Wake-up to within 2% of final, 1 mA | 10 us max | 2.13 us | ss_cold | met, extracted core |
 | Ground current at 0.1 mA | 200 uA max | 115.9 uA | tt | met, extracted core |
 | Supply current in power-down | 5 uA max | 0.136 uA | ff_hot | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.5052 V | tt | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.5124 V | ff_hot_rchigh | met, extracted core |
 | Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.5082 V | ff_hot_rchigh | met, extracted core |
-| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.52 dB | ss_cold, 1.95 V | met, model against extracted core |
-| Rejection at 1 MHz, stretch | 30 dB min | 34.5 dB | ff_hot, 1.8 V | met, extracted core |
-| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.47 dB | tt | missed, extracted core |
-| Undershoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 592.1 mV | ff_hot_rchigh | missed, extracted core |
-| Overshoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 396.7 mV | ff_hot_rchigh | missed, extracted core |
-| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.978 us | ff_hot_rchigh | met, extracted core |
+| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.54 dB | ss_cold, 1.95 V | met, model against extracted core |
+| Rejection at 1 MHz, stretch | 30 dB min | 34.6 dB | ff_hot, 1.8 V | met, extracted core |
+| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.51 dB | tt | missed, extracted core |
+| Undershoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 576.7 mV | ff_hot_rchigh | missed, extracted core |
+| Overshoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 391.2 mV | ff_hot_rchigh | missed, extracted core |
+| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.979 us | ff_hot_rchigh | met, extracted core |
 | Turning points of over 5 mV within each 100 ns edge (project) | 2 max | 3 | tt | missed, extracted core |
 | Output excursion after each edge of a 100 mV, 1 ns supply step, 1.85 V, 0.1, 1 and 10 mA (project) | 60 mV max | 53.9 mV | ff_hot, 10 mA | met, extracted core |
-| Shift of the output's mean under a 100 mV supply sine at 10 and 100 MHz, 1.85 V, 0.1, 1 and 10 mA (project) | -10 to 10 mV | -0.98 mV | ss_cold, 10 MHz, 1 mA | met, extracted core |
+| Shift of the output's mean under a 100 mV supply sine at 10 and 100 MHz, 1.85 V, 0.1, 1 and 10 mA (project) | -10 to 10 mV | -0.97 mV | ss_cold, 10 MHz, 1 mA | met, extracted core |
 | Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.181 | ss_cold, 10 mA | met, extracted core |
 | Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5264 V | tt, 1.95 V | missed, extracted core |
 | Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4786 V | tt, 1.75 V | met, extracted core |
