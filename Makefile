@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -71,7 +71,7 @@ $(VENV)/ready:
 	touch $@
 
 # LAYOUT
-CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp
+CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp blocks/ldo_slew.sp
 
 gds: build/gds/ldo_core.gds
 
@@ -116,8 +116,21 @@ yield: records-layouts
 contributions: python-packages
 	$(PYTHON) scripts/contributions.py --jobs $(JOBS)
 
+# both on the schematic, since the path is drawn in ldo_core and stays in its extraction
 path-loop: records-layouts
 	$(PYTHON) scripts/path_loop.py --jobs $(JOBS)
+
+# ldo_slew's current into GATE for the datasheet. Its devices have no names in the extracted
+# core, so this run of the fastload bench is on the schematic. signoff exits 1 when a row is
+# missed, which this run does not judge.
+fastload-path: records-layouts
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim $(CONFIG) fastload --corner tt --schematic --at path=1 --out build/fastload_path \
+	  > build/fastload_path.log 2>&1 || status=$$?; \
+	cat build/fastload_path.log; \
+	if [ $$status -gt 1 ] || grep -q "gave no value" build/fastload_path.log; then exit 1; fi; \
+	test -s build/fastload_path/spec/fastload/tt_path_1.0/fastload_path.txt || \
+	  { echo "fastload-path: the run wrote no path current"; exit 1; }
 
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
@@ -139,11 +152,12 @@ plot-model: python-packages
 	$(PYTHON) scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
 
 # DATASHEET
-# Drawn from the last sign-off run, which this target does not start. Both steps run even when one fails.
+# Drawn from the last sign-off run and from build/fastload_path (make fastload-path), which this
+# target does not start. Both steps run even when one fails.
 RUN_DIR := build/signoff/ldo
 
 datasheet: python-packages
 	@status=0; \
 	$(PYTHON) scripts/datasheet.py table --run $(RUN_DIR) --out doc/datasheet/characteristics.rst || status=1; \
-	$(PYTHON) scripts/datasheet.py plots --run $(RUN_DIR) --out doc/datasheet || status=1; \
+	$(PYTHON) scripts/datasheet.py plots --run $(RUN_DIR) --path-run build/fastload_path --out doc/datasheet || status=1; \
 	exit $$status

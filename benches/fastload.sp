@@ -1,8 +1,9 @@
 * 0.1 to 10 mA load step and back with 100 ns edges
 .include ../blocks/ldo_all.sp
 
-.param vdd=1.8 vref=0.9 edge=100n
+.param vdd=1.8 vref=0.9 edge=100n path=0
 .csparam edge={edge}
+.csparam path={path}
 vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref0 ref0 0 {vref}
@@ -14,12 +15,19 @@ xdut vin vout vref en 0 ldo
 * load starts with EN, steps up at 12 us and back down at 20 us
 iload vout 0 pwl(0 0 1.01u 0 1.02u 0.1m 12u 0.1m {12u + edge} 10m 20u 10m {20u + edge} 0.1m)
 
-* the drain currents of ldo_slew's pull-up and of its pull-down's GATE-side device
 .save v(vout) v(xdut.gate) @iload[current]
-+ @m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xreg.xdrive.xslew.xmqa.msky130_fd_pr__nfet_01v8[id]
 .tran 0.5n 28u 10u 0.5n
 .control
+
+* PATH PROBES
+* ldo_slew is part of the drawn core, whose extracted devices are renumbered, so the drain
+* currents of its pull-up and of its pull-down's GATE-side device exist only on the schematic.
+* They are saved only with path=1, which is run with --schematic; on the extracted core the
+* probes find no device and the run fails.
+if path > 0
+  save @m.xdut.xreg.xdrive.xcore.xslew.xmpu.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xreg.xdrive.xcore.xslew.xmqa.msky130_fd_pr__nfet_01v8[id]
+end
 run
 
 * An aborted run keeps its data up to the failure, and avg reads an empty window as zero.
@@ -160,13 +168,17 @@ print settle_us
 let settle_us = settle_down_us
 print settle_us
 
+* WAVEFORMS
+* for the datasheet, on six digits because every run folder keeps its file
+set numdgt=6
+wrdata fastload_wave.txt v(vout) v(xdut.gate) @iload[current]
+
 * PATH CURRENT
 * ngspice gives a pfet's id as the current out of its drain and an nfet's as the current into
 * it, so the path's current into GATE is the pull-up's id less the pull-down's.
-let path_ua = 1e6*(@m.xdut.xreg.xdrive.xslew.xmpu.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreg.xdrive.xslew.xmqa.msky130_fd_pr__nfet_01v8[id])
-
-* waveforms for the datasheet, on six digits because every run folder keeps its file
-set numdgt=6
-wrdata fastload_wave.txt v(vout) v(xdut.gate) @iload[current] path_ua
+if path > 0
+  let path_ua = 1e6*(@m.xdut.xreg.xdrive.xcore.xslew.xmpu.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreg.xdrive.xcore.xslew.xmqa.msky130_fd_pr__nfet_01v8[id])
+  wrdata fastload_path.txt path_ua
+end
 .endc
 .end

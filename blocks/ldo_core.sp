@@ -1,6 +1,7 @@
-.subckt ldo_core VIN VSS VREF VOUT GATE NBIAS X
+.subckt ldo_core VIN VSS VREF VOUT GATE NBIAS X SDN SUP
 * FB on INP: OUT rises with INP and the pass inverts
 xamp VIN VSS FB VREF GATE NBIAS BAL TRK ldo_erramp
 xcomp VIN VSS X GATE NBIAS BAL TRK ldo_comp
 xdiv VOUT FB VSS ldo_divider
+xslew VIN VSS VOUT GATE NBIAS SDN SUP ldo_slew
 .ends ldo_core

@@ -1,6 +1,5 @@
 .subckt ldo_drive VIN VSS VREF EN VOUT GATE X
-xcore VIN VSS VREF VOUT GATE NBIAS X ldo_core
-xslew VIN VSS VOUT GATE NBIAS SDN SUP ldo_slew
+xcore VIN VSS VREF VOUT GATE NBIAS X SDN SUP ldo_core
 xbias VIN VSS EN NBIAS GATE VOUT ldo_bias
 xsense VOUT SDN SUP ldo_senscap
 

@@ -6,14 +6,17 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = [ROOT / "blocks" / name for name in
-            ("ldo_core.sp", "ldo_erramp.sp", "ldo_comp.sp", "ldo_divider.sp")]
+            ("ldo_core.sp", "ldo_erramp.sp", "ldo_comp.sp", "ldo_divider.sp", "ldo_slew.sp")]
 OUTPUT = ROOT / "build" / "gds" / "ldo_core.gds"
 TOP = "ldo_core"
-PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X"]
+PORTS = ["VIN", "VSS", "VREF", "VOUT", "GATE", "NBIAS", "X", "SDN", "SUP"]
+# ldo_slew shares device names with ldo_comp, so the plan names its devices with their
+# instance (xslew.xmpd), and a bare name means a device outside it.
+SCOPES = ["xslew"]
 
 # PLACEMENT PLAN
 # Rows from the bottom up. An item is an instance, one part of a split
-# instance ("xmsf.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
+# instance ("xmsf.1", "xslew.xmqa.1"), or a dummy shaped like a named instance ("dummy:xm1a1").
 # A list of instances is one diffusion, a finger each, with neighbours sharing
 # a source or drain strip. Every device of the netlists must be placed here.
 # The common gates share a row with their sinks so that X stays in one channel,
@@ -92,6 +95,30 @@ PARTS = {  # parallel islands of a MOS, or series segments of a resistor
     "xrrf": 5,
     "xry": 3,
 }
+
+# LARGE-SIGNAL PATH
+# ldo_slew sits in two rows above the second stage, its PMOS row next to the other
+# PMOS on GATE. Matched devices share a diffusion where their gates allow, and sit
+# side by side where they do not: the steering pair is ABBA in halves, the replicas
+# of the pass stand together, and each diode sits by the device it mirrors into.
+ROWS += [
+    ("path_pmos", ["xslew.xmsw", "xslew.xms3", "xslew.xmru", "xslew.xmur",
+                   "xslew.xmuo", "xslew.xmpu",
+                   ["xslew.xmdd", "xslew.xmdm"],
+                   ["xslew.xmus", "xslew.xmut1", "xslew.xmut2"],
+                   ["xslew.xmb3", "xslew.xmb2"], "xslew.xcb1", "xslew.xms1",
+                   "xslew.xmo1", "xslew.xmi4", "xslew.xmi2"]),
+    ("path_nmos", ["xslew.xmqa.1", "xslew.xmqb.1", "xslew.xmqb.2", "xslew.xmqa.2",
+                   "xslew.xms2", "xslew.xms4", ["xslew.xmo2", "xslew.xmo3"],
+                   "xslew.xmpd", "xslew.xmto",
+                   ["xslew.xmsd", "xslew.xmtd1", "xslew.xmtd2", "xslew.xmb1"],
+                   "xslew.xmcd", "xslew.xmb4", "xslew.xmb5", "xslew.xcb2",
+                   ["xslew.xmud", "xslew.xmum"],
+                   "xslew.xmi1", "xslew.xmi3"]),
+]
+FINGERS.update({"xslew.xmqa": 2, "xslew.xmqb": 2, "xslew.xmpd": 2,
+                "xslew.xmsw": 2, "xslew.xms3": 2, "xslew.xmru": 2})
+PARTS.update({"xslew.xmqa": 2, "xslew.xmqb": 2})
 
 # LAYERS
 NWELL = (64, 20)
@@ -257,11 +284,22 @@ class Item:
     dummy: bool
 
 
+def plan_name(device):
+    """The name of a device in the plan: its own name, or with its instance inside a scope."""
+    words = device.name.split(".")
+    return ".".join(words[-2:]) if len(words) > 1 and words[-2] in SCOPES else words[-1]
+
+
+def split_part(name):
+    base, _, part = name.rpartition(".")
+    return (base, part) if base and part.isdigit() else (name, "")
+
+
 def resolve(devices, name):
     name = name.lower()
     if name in devices:
         return devices[name]
-    matches = [key for key in devices if key.split(".")[-1] == name]
+    matches = [key for key, device in devices.items() if plan_name(device) == name]
     if len(matches) > 1:
         raise PlanError(f"plan name {name} is ambiguous: {', '.join(matches)}")
     if not matches:
@@ -273,12 +311,12 @@ def plan_item(devices, name, row_name, placed):
     if name.startswith("dummy:"):
         device = resolve(devices, name[6:])
         return Item(device, 0, PARTS.get(name[6:], 1), True)
-    base, _, part = name.partition(".")
+    base, part = split_part(name)
     device = resolve(devices, base)
     parts = PARTS.get(base, 1)
     if parts > 1 and not part:
         raise PlanError(f"{name} is split in {parts}; place {base}.1 to {base}.{parts}")
-    if part and not (part.isdigit() and 1 <= int(part) <= parts):
+    if part and not 1 <= int(part) <= parts:
         raise PlanError(f"{name}: {base} has parts 1 to {parts}")
     index = int(part) if part else 0
     key = (device.name, index)
@@ -305,7 +343,7 @@ def check_plan(devices):
         rows.append((row_name, kinds.pop(), items))
     missing = []
     for device in devices.values():
-        base = device.name.split(".")[-1]
+        base = plan_name(device)
         parts = PARTS.get(base, 1)
         wanted = [(device.name, 0)] if parts == 1 else [(device.name, k) for k in range(1, parts + 1)]
         missing += [f"{base}.{k}" if k else base for name, k in wanted if (name, k) not in placed]
@@ -356,7 +394,7 @@ def rail_of(kind):
 
 def mos_fingers(item):
     device = item.device
-    fingers = FINGERS.get(device.name.split(".")[-1], 1)
+    fingers = FINGERS.get(plan_name(device), 1)
     total = fingers * item.parts
     finger_w = device.w // total
     if finger_w * total != device.w or finger_w % GRID:
@@ -387,7 +425,7 @@ def shared_strips(units):
     first = units[0].device
     for unit in units:
         device = unit.device
-        if unit.dummy or unit.parts > 1 or FINGERS.get(device.name.split(".")[-1], 1) > 1:
+        if unit.dummy or unit.parts > 1 or FINGERS.get(plan_name(device), 1) > 1:
             raise PlanError(f"{device.name}: only whole one-finger devices can share a diffusion")
         if (device.model, device.w, device.l, device.nets[1]) != \
                 (first.model, first.w, first.l, first.nets[1]):
@@ -405,7 +443,7 @@ def shared_strips(units):
                 break
         else:
             return strips
-    names = " ".join(unit.device.name.split(".")[-1] for unit in units)
+    names = " ".join(plan_name(unit.device) for unit in units)
     raise PlanError(f"{names}: neighbours share no source or drain net")
 
 

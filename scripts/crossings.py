@@ -7,7 +7,7 @@ import simrecords as sr
 
 BENCHES = ["dc", "psr", "loop", "tran", "loadstep", "wakeup", "startup", "pd"]
 BLOCK_BENCHES = [
-    ("ldo_core (ldo_erramp, ldo_comp, ldo_divider)", "dc, loop"),
+    ("ldo_core (ldo_erramp, ldo_comp, ldo_divider, ldo_slew)", "dc, loop"),
     ("ldo_ccap", "loop"),
     ("ldo_pass", "psr, dc"),
     ("ldo_psrcap", "psr"),

@@ -370,6 +370,9 @@ def draw_wave(run, source, out, bench, file, title, second, window=None):
 
 FAST_EDGES = [("0.1 to 10 mA at 12 us", 12e-6), ("10 to 0.1 mA at 20 us", 20e-6)]
 FAST_WINDOW_US = (-0.1, 1.0)
+# ldo_slew's devices have no names in the extracted core, so its current comes from this run
+PATH_COMMAND = "signoff sim signoff/ldo.toml fastload --corner tt --schematic --at path=1"
+PATH_CASE = f"{TYPICAL_CORNER}_path_1.0"  # signoff's folder for the run at path=1
 
 
 def edge_windows(times, vectors, edges=FAST_EDGES, window=FAST_WINDOW_US):
@@ -385,22 +388,37 @@ def edge_windows(times, vectors, edges=FAST_EDGES, window=FAST_WINDOW_US):
     return windows
 
 
-def draw_fastload(run, source, out):
-    """VOUT, GATE and the path's current into GATE about both edges of the 100 ns step."""
+def path_current(path_run):
+    """Time and the path's current into GATE from the schematic run of the fastload bench."""
+    kind = netlist_kind(path_run)
+    if kind[0] != "schematic":
+        raise DatasheetError(f"{path_run} ran {', '.join(kind[1])} extracted, where the path's devices have "
+                             f"no names; its current needs {PATH_COMMAND}")
+    times, (path,) = read_wrdata(folder(path_run, "fastload", PATH_CASE) / "fastload_path.txt", 1)
+    return times, path
+
+
+def draw_fastload(run, source, out, path_run):
+    """VOUT and GATE of the run, and the path's current into GATE from its schematic run, about both edges."""
     import plots
-    times, (vout, gate, _, path) = read_wrdata(folder(run, "fastload", TYPICAL_CORNER) / "fastload_wave.txt", 4)
-    windows = edge_windows(times, [vout, gate, path])
+    times, (vout, gate, _) = read_wrdata(folder(run, "fastload", TYPICAL_CORNER) / "fastload_wave.txt", 3)
+    path_times, path = path_current(path_run)
+    panels = []
+    for (label, micro, (vout_part, gate_part)), (_, path_micro, (path_part,)) in zip(
+            edge_windows(times, [vout, gate]), edge_windows(path_times, [path])):
+        panels.append((label, [(micro, vout_part), (micro, gate_part), (path_micro, path_part)]))
     figure, grid = plots.plt.subplots(3, 2, figsize=(6.4, 5.2), sharex="col", sharey="row")
-    for column, (label, micro, values) in enumerate(windows):
-        for row, (vector, color) in enumerate(zip(values, ("C0", "C1", "C2"))):
+    for column, (label, traces) in enumerate(panels):
+        for row, ((micro, vector), color) in enumerate(zip(traces, ("C0", "C1", "C2"))):
             grid[row][column].plot(micro, vector, linewidth=1.1, color=color)
             grid[row][column].grid(True, linewidth=0.3)
         grid[0][column].set_title(label, fontsize=8)
         grid[2][column].set_xlabel("time from the edge (us)")
     for row, label in enumerate(("VOUT (V)", "GATE (V)", "path into GATE (uA)")):
         grid[row][0].set_ylabel(label, fontsize=8)
-    figure.suptitle(textwrap.fill("Load step 0.1 to 10 mA and back, 100 ns edges, tt, with ldo_slew's current "
-                                  f"into GATE, from {source}", 90), fontsize=8)
+    figure.suptitle(textwrap.fill(f"Load step 0.1 to 10 mA and back, 100 ns edges, tt. VOUT and GATE from {source}. "
+                                  f"The lowest panel, ldo_slew's current into GATE, comes from the schematic run {PATH_COMMAND} in {path_run}",
+                                  110), fontsize=7)
     figure.tight_layout()
     plots.save(figure, out)
 
@@ -432,7 +450,7 @@ def draw_noise(path, out):
     plots.save(figure, out)
 
 
-def write_plots(run, out, noise):
+def write_plots(run, out, noise, path_run):
     run, out = Path(run), Path(out)
     if not run.is_dir():
         raise DatasheetError(f"{run} is not a folder")
@@ -443,7 +461,7 @@ def write_plots(run, out, noise):
         ("loadstep.png", lambda path: draw_wave(
             run, source, path, "loadstep", "loadstep_wave.txt", "Load step 0.1 to 10 mA and back, 1 us edges, tt",
             ("load (mA)", 1e3), (10, 28))),
-        ("fastload.png", lambda path: draw_fastload(run, source, path)),
+        ("fastload.png", lambda path: draw_fastload(run, source, path, path_run)),
         ("wakeup.png", lambda path: draw_wave(
             run, source, path, "wakeup", "wakeup_wave.txt", "Wake-up from EN at 1 mA (1.5 kohm), tt",
             ("EN (V)", 1), (0, 8))),
@@ -478,13 +496,14 @@ def main():
     plots.add_argument("--run", required=True)
     plots.add_argument("--out", required=True)
     plots.add_argument("--noise", default="build/noise/noise.json")
+    plots.add_argument("--path-run", default="build/fastload_path")
     table = commands.add_parser("table")
     table.add_argument("--run", required=True)
     table.add_argument("--out", required=True)
     table.add_argument("--config", default=sr.CONFIG)
     args = parser.parse_args()
     if args.command == "plots":
-        write_plots(args.run, args.out, args.noise)
+        write_plots(args.run, args.out, args.noise, args.path_run)
     else:
         write_table(args.run, args.out, args.config)
 

@@ -9,43 +9,57 @@ import simrecords as sr
 BENCH = "loop"
 FIGURES = ["pm_deg", "ugf_mhz", "dip_db"]
 BUDGET_DEG = 1
+CORE = "ldo_core.sp"
 DRIVE = "ldo_drive.sp"
-# the path, its sense capacitors and the wire loads of its sense nodes
-REMOVED = ["xslew", "xsense", "cwsdn", "cwsup"]
+# the path inside the core, and its sense capacitors and the wire loads of its sense nodes outside
+REMOVED = {CORE: ["xslew"], DRIVE: ["xsense", "cwsdn", "cwsup"]}
 SENSE_NETS = ["SDN", "SUP"]
 VARIANTS = ["with", "without"]
 
 
 # PATH REMOVAL
 
-def without_path(text):
-    """ldo_drive's text with the path's instances and wire loads left out, each found exactly once."""
+def without_path(text, file):
+    """A block's text with the path's instances left out, each found exactly once, and the sense
+    nets taken off ldo_core's ports and off its instance."""
     kept = []
-    found = {name: 0 for name in REMOVED}
+    found = {name: 0 for name in REMOVED[file]}
     for line in text.splitlines():
         words = line.split()
         name = words[0].lower() if words else ""
         if name in found:
             found[name] += 1
-        else:
-            kept.append(line)
+            continue
+        if words and (words[:2] == [".subckt", "ldo_core"] or (name.startswith("x") and words[-1] == "ldo_core")):
+            line = " ".join(word for word in words if word not in SENSE_NETS)
+        kept.append(line)
     wrong = [f"{name} ({count} times)" for name, count in found.items() if count != 1]
     if wrong:
-        raise sr.RecordError(f"{DRIVE} does not hold each of {', '.join(REMOVED)} once: {', '.join(wrong)}")
+        raise sr.RecordError(f"{file} does not hold each of {', '.join(REMOVED[file])} once: {', '.join(wrong)}")
     for line in kept:
         words = line.split()
         if words and not line.lstrip().startswith("*") and any(net in SENSE_NETS for net in words[1:]):
-            raise sr.RecordError(f"{DRIVE} still connects a sense net after the removal: {line.strip()}")
+            raise sr.RecordError(f"{file} still connects a sense net after the removal: {line.strip()}")
     return "\n".join(kept) + "\n"
 
 
-def drive_has_path(deck):
-    """Whether ldo_drive in a deck that signoff wrote instances ldo_slew and ldo_senscap."""
-    body = re.search(r"^\.subckt\s+ldo_drive\b(.*?)^\.ends", Path(deck).read_text(), re.MULTILINE | re.DOTALL)
+def instanced_cells(text, name):
+    body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
-        raise sr.RecordError(f"{deck} defines no ldo_drive")
-    cells = {line.split()[-1] for line in body[1].splitlines() if line.lower().startswith("x")}
-    return "ldo_slew" in cells and "ldo_senscap" in cells
+        return None
+    return {line.split()[-1].lower() for line in body[1].splitlines() if line.lower().startswith("x")}
+
+
+def run_has_path(folder):
+    """Whether the deck and cells of a run that signoff wrote hold the path: ldo_slew in ldo_core
+    and ldo_senscap in ldo_drive, both or neither."""
+    text = "".join(path.read_text() for path in sorted(Path(folder).glob("*.sp*")))
+    core, drive = instanced_cells(text, "ldo_core"), instanced_cells(text, "ldo_drive")
+    if core is None or drive is None:
+        raise sr.RecordError(f"{folder} defines no {'ldo_core' if core is None else 'ldo_drive'}")
+    if ("ldo_slew" in core) != ("ldo_senscap" in drive):
+        raise sr.RecordError(f"{folder} holds only part of the path")
+    return "ldo_slew" in core
 
 
 def build_copy(out):
@@ -55,7 +69,8 @@ def build_copy(out):
     if blocks.exists():
         shutil.rmtree(blocks)
     shutil.copytree(sr.ROOT / "blocks", blocks)
-    (blocks / DRIVE).write_text(without_path((blocks / DRIVE).read_text()))
+    for file in REMOVED:
+        (blocks / file).write_text(without_path((blocks / file).read_text(), file))
     (out / "benches").mkdir(parents=True, exist_ok=True)
     shutil.copy(sr.ROOT / "benches" / f"{BENCH}.sp", out / "benches" / f"{BENCH}.sp")
 
@@ -65,7 +80,7 @@ def build_copy(out):
     if text.count(deck) != 1:
         raise sr.RecordError(f"{sr.CONFIG} does not hold {deck} once")
     text = text.replace(deck, f'deck = "{relative}/benches/{BENCH}.sp"')
-    # every block comes from the copy, and ldo_core keeps its layout
+    # every block comes from the copy
     text, count = re.subn(r'"blocks/', f'"{relative}/blocks/', text)
     if count == 0:
         raise sr.RecordError(f"{sr.CONFIG} names no file under blocks/")
@@ -143,9 +158,10 @@ def write_record(path, commands, kinds, corners, loads, with_path, without):
     text = "Loop with and without the large-signal path\n============================================\n\n"
     text += sr.generated_note("make path-loop", "scripts/path_loop.py")
     text += ("The loop bench runs at the loads of the stability row at every corner, once on the blocks as "
-             "committed and once on a copy without the large-signal path. The copy leaves xslew (ldo_slew), "
-             f"xsense (ldo_senscap) and the wire loads of SDN and SUP out of ldo_drive, and every other block is "
-             f"the project's. Both runs are {sr.netlist_text(kinds)}. The commands are:\n\n")
+             "committed and once on a copy without the large-signal path. The copy leaves xslew (ldo_slew) out "
+             "of ldo_core and xsense (ldo_senscap) and the wire loads of SDN and SUP out of ldo_drive, and every "
+             "other block is the project's. The path is drawn in ldo_core and cannot be taken out of its "
+             f"extraction, so both runs are {sr.netlist_text(kinds)}. The commands are:\n\n")
     text += "".join(f"- ``{command}``\n" for command in commands) + "\n"
     text += ("The copy and its configuration are made under build/ by the script on each run and are not "
              "committed. Only the loop bench is run, without mismatch. The path's effect on the transient "
@@ -185,18 +201,19 @@ def main():
     for variant in VARIANTS:
         out = Path(args.out) / variant
         log = sr.ROOT / args.out / f"{variant}.log"
-        sr.run_sim(configs[variant], [BENCH], out, ",".join(corners), at=at, jobs=args.jobs, log=log)
-        commands.append(f"signoff sim {configs[variant]} {BENCH} --corner {','.join(corners)} --at {at}")
+        sr.run_sim(configs[variant], [BENCH], out, ",".join(corners), at=at, jobs=args.jobs, log=log,
+                   schematic=True)
+        commands.append(f"signoff sim {configs[variant]} {BENCH} --corner {','.join(corners)} --at {at} --schematic")
         found = sr.netlists(out)
-        if ("ldo_core", "extracted") not in found:
-            raise sr.RecordError(f"the run {variant} the path did not use the extracted ldo_core")
+        if any(kind != "schematic" for _, kind in found):
+            raise sr.RecordError(f"the run {variant} the path used an extracted block")
         kinds |= found
         decks = sorted((sr.ROOT / out / "spec" / BENCH).glob("*/run.sp"))
         if len(decks) != len(corners) * len(loads):
             raise sr.RecordError(f"{out} holds {len(decks)} runs, not {len(corners) * len(loads)}")
         for deck in decks:
-            if drive_has_path(deck) != (variant == "with"):
-                raise sr.RecordError(f"{deck} runs ldo_drive {'without' if variant == 'with' else 'with'} the path")
+            if run_has_path(deck.parent) != (variant == "with"):
+                raise sr.RecordError(f"{deck.parent} runs {'without' if variant == 'with' else 'with'} the path")
         results[variant] = read_log(log, corners, loads)
 
     cost = write_record(sr.ROOT / args.record, commands, kinds, corners, loads, results["with"], results["without"])

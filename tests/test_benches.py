@@ -126,21 +126,34 @@ def test_fastload_second_excursion_after_the_step_down(tmp_path):
     assert figures["turns"] == [1, 3]
 
 
+def wave_rows(folder, name):
+    return [[float(item) for item in line.split()]
+            for line in (folder / "benches" / name).read_text().splitlines()]
+
+
 def test_fastload_path_current(tmp_path):
-    run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", PATH_STANDIN])
-    rows = [[float(item) for item in line.split()]
-            for line in (tmp_path / "benches" / "fastload_wave.txt").read_text().splitlines()]
-    assert all(len(row) == 8 for row in rows)
-    path_ua = {round(row[0] * 1e9): row[7] for row in rows}
+    run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", PATH_STANDIN], params={"path": 1})
+    rows = wave_rows(tmp_path, "fastload_path.txt")
+    assert all(len(row) == 2 for row in rows)
+    path_ua = {round(row[0] * 1e9): row[1] for row in rows}
     # sink 100 uA, then source 40 uA, and nothing between
     assert path_ua[12030] == pytest.approx(-100, abs=0.01)
     assert path_ua[20050] == pytest.approx(40, abs=0.01)
     assert path_ua[16000] == pytest.approx(0, abs=1e-6)
 
 
-def test_fastload_without_path_fails(tmp_path):
-    with pytest.raises(DeckFailure, match="path_ua"):
-        run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", "fastload_standin_nopath.sp"])
+def test_fastload_rows_need_no_path_devices(tmp_path):
+    # as on the extracted core, where the path's devices have no names
+    figures = run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", "fastload_standin_nopath.sp"])
+    assert figures["undershoot_mv"] == pytest.approx([175, 56], abs=0.02)
+    assert all(len(row) == 6 for row in wave_rows(tmp_path, "fastload_wave.txt"))
+    assert not (tmp_path / "benches" / "fastload_path.txt").exists()
+
+
+def test_fastload_path_probe_without_path_fails(tmp_path):
+    with pytest.raises(DeckFailure, match="xslew"):
+        run_bench(tmp_path, "fastload", ["fastload_standin_up.sp", "fastload_standin_nopath.sp"],
+                  params={"path": 1})
 
 
 def test_fastload_run_that_stops_fails(tmp_path):

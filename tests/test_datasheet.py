@@ -85,20 +85,42 @@ class WrdataTests(unittest.TestCase):
 
 # FAST LOAD PLOT
 
+def path_run(folder, kind="schematic"):
+    """A fastload run with the path's current, on the netlists of one of the cases."""
+    run = Path(folder) / "path_run"
+    wave = run / "spec" / "fastload" / ds.PATH_CASE / "fastload_path.txt"
+    wave.parent.mkdir(parents=True)
+    wave.write_text((CASES / "fastload_path.txt").read_text())
+    (run / "netlists").mkdir()
+    for netlist in (CASES / kind / "netlists").iterdir():
+        (run / "netlists" / netlist.name).write_text(netlist.read_text())
+    return run
+
+
 class FastloadTests(unittest.TestCase):
     def test_windows_about_each_edge(self):
-        times, (vout, gate, _, path) = ds.read_wrdata(CASES / "fastload_wave.txt", 4)
-        (up, up_times, (up_vout, _, up_path)), (down, down_times, (_, down_gate, down_path)) = \
-            ds.edge_windows(times, [vout, gate, path])
+        times, (vout, gate, _) = ds.read_wrdata(CASES / "fastload_wave.txt", 3)
+        (up, up_times, (up_vout, _)), (down, down_times, (_, down_gate)) = ds.edge_windows(times, [vout, gate])
         self.assertEqual((up, down), ("0.1 to 10 mA at 12 us", "10 to 0.1 mA at 20 us"))
         self.assertEqual([round(time, 6) for time in up_times], [-0.05, 0.0, 0.5])
         self.assertEqual(up_vout, [1.505, 1.504, 1.3])
-        self.assertEqual(up_path, [0.03, 0.03, -70.0])
         self.assertEqual([round(time, 6) for time in down_times], [-0.05, 0.3])
-        self.assertEqual((down_gate, down_path), ([0.768, 0.97], [0.01, 0.2]))
+        self.assertEqual(down_gate, [0.768, 0.97])
+
+    def test_path_current_from_a_schematic_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            times, path = ds.path_current(path_run(folder))
+            (_, _, (up_path,)), (_, _, (down_path,)) = ds.edge_windows(times, [path])
+            self.assertEqual(up_path, [0.03, 0.03, -70.0])
+            self.assertEqual(down_path, [0.01, 0.2])
+
+    def test_path_current_from_an_extracted_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(ds.DatasheetError, "--schematic"):
+                ds.path_current(path_run(folder, "extracted"))
 
     def test_window_without_points_fails(self):
-        times, vectors = ds.read_wrdata(CASES / "fastload_wave.txt", 4)
+        times, vectors = ds.read_wrdata(CASES / "fastload_wave.txt", 3)
         with self.assertRaises(ds.DatasheetError):
             ds.edge_windows(times, vectors, edges=[("late", 25e-6)])
 
@@ -107,16 +129,21 @@ class FastloadTests(unittest.TestCase):
             wave = Path(folder) / "spec" / "fastload" / "tt" / "fastload_wave.txt"
             wave.parent.mkdir(parents=True)
             wave.write_text((CASES / "fastload_wave.txt").read_text())
+            schematic = path_run(folder)
             out = Path(folder) / "fastload.png"
-            ds.draw_fastload(folder, "a test run", out)
+            ds.draw_fastload(folder, "a test run", out, schematic)
             self.assertGreater(out.stat().st_size, 1000)
-            # the bench before the path's current wrote three vectors
+            # the bench wrote the path's current beside VOUT while ldo_slew was schematic
             wave.write_text((CASES / "fastload_wave_old.txt").read_text())
             with self.assertRaises(ds.DatasheetError):
-                ds.draw_fastload(folder, "a test run", out)
+                ds.draw_fastload(folder, "a test run", out, schematic)
+            wave.write_text((CASES / "fastload_wave.txt").read_text())
+            (schematic / "spec" / "fastload" / ds.PATH_CASE / "fastload_path.txt").unlink()
+            with self.assertRaises(ds.DatasheetError):
+                ds.draw_fastload(folder, "a test run", out, schematic)
             wave.unlink()
             with self.assertRaises(ds.DatasheetError):
-                ds.draw_fastload(folder, "a test run", out)
+                ds.draw_fastload(folder, "a test run", out, schematic)
 
 
 # NETLISTS

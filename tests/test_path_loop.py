@@ -12,9 +12,17 @@ CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "ss_cold"]
 LOADS = [1e-4, 1e-2]
 
-DRIVE = """.subckt ldo_drive VIN VSS VREF EN VOUT GATE X
-xcore VIN VSS VREF VOUT GATE NBIAS X ldo_core
+CORE = """.subckt ldo_core VIN VSS VREF VOUT GATE NBIAS X SDN SUP
+* FB on INP: OUT rises with INP and the pass inverts
+xamp VIN VSS FB VREF GATE NBIAS BAL TRK ldo_erramp
+xcomp VIN VSS X GATE NBIAS BAL TRK ldo_comp
+xdiv VOUT FB VSS ldo_divider
 xslew VIN VSS VOUT GATE NBIAS SDN SUP ldo_slew
+.ends ldo_core
+"""
+
+DRIVE = """.subckt ldo_drive VIN VSS VREF EN VOUT GATE X
+xcore VIN VSS VREF VOUT GATE NBIAS X SDN SUP ldo_core
 xbias VIN VSS EN NBIAS GATE VOUT ldo_bias
 xsense VOUT SDN SUP ldo_senscap
 
@@ -99,36 +107,56 @@ class CostTests(unittest.TestCase):
 
 class RemovalTests(unittest.TestCase):
     def test_removes_path_and_sense_loads(self):
-        text = path_loop.without_path(DRIVE)
-        for name in ("xslew", "xsense", "cwsdn", "cwsup", "SDN", "SUP"):
-            self.assertNotIn(name, text)
-        for name in ("xcore", "xbias", "cwnbias", "cwx", ".ends ldo_drive"):
-            self.assertIn(name, text)
+        drive = path_loop.without_path(DRIVE, "ldo_drive.sp")
+        for name in ("xsense", "cwsdn", "cwsup", "SDN", "SUP"):
+            self.assertNotIn(name, drive)
+        for name in ("xbias", "cwnbias", "cwx", ".ends ldo_drive"):
+            self.assertIn(name, drive)
+        self.assertIn("xcore VIN VSS VREF VOUT GATE NBIAS X ldo_core\n", drive)
+        core = path_loop.without_path(CORE, "ldo_core.sp")
+        for name in ("xslew", "SDN", "SUP"):
+            self.assertNotIn(name, core)
+        self.assertIn(".subckt ldo_core VIN VSS VREF VOUT GATE NBIAS X\n", core)
+        self.assertIn("* FB on INP: OUT rises with INP and the pass inverts\n", core)
+        for name in ("xamp", "xcomp", "xdiv", ".ends ldo_core"):
+            self.assertIn(name, core)
 
     def test_missing_or_doubled_instance_fails(self):
-        for name in path_loop.REMOVED:
-            missing = "".join(line for line in DRIVE.splitlines(True) if not line.startswith(name + " "))
-            with self.assertRaises(sr.RecordError, msg=name):
-                path_loop.without_path(missing)
+        for file, text in (("ldo_drive.sp", DRIVE), ("ldo_core.sp", CORE)):
+            for name in path_loop.REMOVED[file]:
+                missing = "".join(line for line in text.splitlines(True) if not line.startswith(name + " "))
+                with self.assertRaises(sr.RecordError, msg=name):
+                    path_loop.without_path(missing, file)
         doubled = DRIVE.replace("xsense VOUT SDN SUP ldo_senscap\n",
                                 "xsense VOUT SDN SUP ldo_senscap\nxsense VOUT SDN SUP ldo_senscap\n")
         with self.assertRaises(sr.RecordError):
-            path_loop.without_path(doubled)
+            path_loop.without_path(doubled, "ldo_drive.sp")
+        with self.assertRaises(sr.RecordError):
+            path_loop.without_path(CORE, "ldo_drive.sp")
 
     def test_sense_net_left_fails(self):
         with self.assertRaises(sr.RecordError):
-            path_loop.without_path(DRIVE.replace("cwx X VSS 0.1p", "cwx SDN VSS 0.1p"))
+            path_loop.without_path(DRIVE.replace("cwx X VSS 0.1p", "cwx SDN VSS 0.1p"), "ldo_drive.sp")
+        with self.assertRaises(sr.RecordError):
+            path_loop.without_path(CORE.replace("xdiv VOUT FB VSS", "xdiv VOUT SUP VSS"), "ldo_core.sp")
 
-    def test_deck_check(self):
+    def test_run_check(self):
         with tempfile.TemporaryDirectory() as folder:
-            deck = Path(folder) / "run.sp"
+            folder = Path(folder)
+            cells, deck = folder / "cells.spice", folder / "run.sp"
+            cells.write_text("* cells\n" + CORE)
             deck.write_text("* run\n" + DRIVE + ".end\n")
-            self.assertTrue(path_loop.drive_has_path(deck))
-            deck.write_text("* run\n" + path_loop.without_path(DRIVE) + ".end\n")
-            self.assertFalse(path_loop.drive_has_path(deck))
-            deck.write_text("* run\n.end\n")
+            self.assertTrue(path_loop.run_has_path(folder))
+            cells.write_text("* cells\n" + path_loop.without_path(CORE, "ldo_core.sp"))
+            deck.write_text("* run\n" + path_loop.without_path(DRIVE, "ldo_drive.sp") + ".end\n")
+            self.assertFalse(path_loop.run_has_path(folder))
+            # the path without its sense capacitors
+            deck.write_text("* run\n" + DRIVE + ".end\n")
             with self.assertRaises(sr.RecordError):
-                path_loop.drive_has_path(deck)
+                path_loop.run_has_path(folder)
+            cells.unlink()
+            with self.assertRaises(sr.RecordError):
+                path_loop.run_has_path(folder)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,12 @@ xdrive GATE VSS standin_drive
 .ends standin_reg
 
 .subckt standin_drive GATE VSS
-xslew GATE VSS standin_slew
+xcore GATE VSS standin_core
 .ends standin_drive
+
+.subckt standin_core GATE VSS
+xslew GATE VSS standin_slew
+.ends standin_core
 
 * the pull-down sinks 100 uA from 12.01 to 12.05 us and the pull-up sources 40 uA from 20.02 to 20.08 us
 .subckt standin_slew GATE VSS
