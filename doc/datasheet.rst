@@ -78,7 +78,7 @@ Load step from 0.1 to 10 mA and back, with 1 us edges.
 
 .. image:: datasheet/fastload.png
 
-Load step from 0.1 to 10 mA and back with 100 ns edges, about each edge, from the same sign-off run as the table (``signoff run signoff/ldo.toml`` in build/signoff/ldo). The lowest panel is ldo_slew's current into GATE, the drain current of its pull-up (xmpu) less that of the GATE-side device of its pull-down (xmqa), as the fastload bench saves them. A negative current pulls the gate down. The gate charge of the path's pass replicas (xms3, xmur, xmru) and the share of the pull-down steered to VIN (xmqb) are not included. After the rising edge the pull-down sinks more than 10 uA only from 9 to 16 ns, with a peak of 71 uA, and the output falls by 523 mV. After the falling edge the pull-up does not conduct (its current stays below 1 pA), and the output rises by 281 mV.
+Load step from 0.1 to 10 mA and back with 100 ns edges, about each edge, from the same sign-off run as the table (``signoff run signoff/ldo.toml`` in build/signoff/ldo). The lowest panel is ldo_slew's current into GATE, the drain current of its pull-up (xmpu) less that of the GATE-side device of its pull-down (xmqa), as the fastload bench saves them. A negative current pulls the gate down. The gate charge of the path's pass replicas (xms3, xmur, xmru) and the share of the pull-down steered to VIN (xmqb) are not included. After the rising edge the pull-down sinks more than 10 uA only from 9 to 16 ns, with a peak of 71 uA, and the output falls by 523 mV. After the falling edge the pull-up does not conduct (its current stays below 1 pA), and the output rises by 281 mV. The picture was drawn while ldo_slew was still schematic. Now that it is drawn in ldo_core, its devices have no names in the extracted netlist, and ``make datasheet`` takes the lowest panel from a schematic run of the same bench (``make fastload-path``, which runs ``signoff sim signoff/ldo.toml fastload --corner tt --schematic --at path=1``) and says so in the caption. In that run at tt the pull-down's peak is 71.2 uA, as before.
 
 .. image:: datasheet/wakeup.png
 

@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp and ldo_divider, 114 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks. The core is about 100.9 um wide and 116.2 um tall (11721 um2 by signoff's area figure).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 152 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 100.9 um wide and 148.6 um tall (14991 um2 by signoff's area figure). Before the path was drawn it was 116.2 um tall (11721 um2).
 
 .. image:: ldo_core_layout.png
 
@@ -10,7 +10,7 @@ The picture is made from the built GDS by ``make layout-png`` (``layout/plot_lay
 How it is drawn
 ---------------
 
-``layout/ldo_core.py`` writes ``build/gds/ldo_core.gds`` with klayout.db. It reads ``blocks/ldo_core.sp`` and the three leaf netlists, flattens ldo_core and takes the model, nets, W and L of every instance from them. The script holds only the placement plan, so a change of size needs no edit of the script.
+``layout/ldo_core.py`` writes ``build/gds/ldo_core.gds`` with klayout.db. It reads ``blocks/ldo_core.sp`` and the four leaf netlists, flattens ldo_core and takes the model, nets, W and L of every instance from them. The script holds only the placement plan, so a change of size needs no edit of the script.
 
 - MOS devices are drawn as diffusion islands in rows. The gate fingers of an island are joined by a poly bar above the diffusion and contacted at its left end. Every source and drain strip carries a full column of contacts.
 - Unit devices of one size and gate net can share one island, a finger each. Neighbours then share a source or drain strip, and the script orients each unit so that the shared strip carries a net of both.
@@ -35,6 +35,8 @@ xmsf, xmbf, xm4a, xm4b                  two islands of half the width
 xry                                     three bars of 50 um
 xrrf                                    five bars of 30 um
 xrcma, xrcmb                            two bars of 23.5 um
+xslew.xmqa, xslew.xmqb                  two islands, each of two 10 um fingers
+xslew.xmpd, xmsw, xms3, xmru            two fingers of 10 um
 ======================================  ==========================================
 
 netgen merges parallel devices and series resistors before it compares sizes, so a device drawn in parts matches its single schematic instance. Note that every extra bar adds one resistor head to the extracted netlist. In the kit's model a head is about 221 Ohm on a 1.41 um bar and 409 Ohm on a 0.69 um bar, so xry reads about 1.2% high and each RCM resistor about 2% high.
@@ -71,20 +73,42 @@ PMOS sources                    xmtr, xmrep, xmlim, xmca and xmcb halves interle
                                 xmp2, xmp3
 second stage                    dummy, xm3a1 to xm3b3 interleaved ABAB, xm2a, xm2b, xm3a4 to
                                 xm3b5 interleaved ABAB, dummy
+path, PMOS                      xmsw, xms3, xmru, xmur, xmuo, xmpu, xmdd with xmdm, xmus with
+                                xmut1 and xmut2, xmb3 with xmb2, xcb1, xms1, xmo1, xmi4, xmi2
+path, NMOS                      xmqa and xmqb halves ABBA, xms2, xms4, xmo2 with xmo3, xmpd,
+                                xmto, xmsd with xmtd1, xmtd2 and xmb1, xmcd, xmb4, xmb5, xcb2,
+                                xmud with xmum, xmi1, xmi3
 ==============================  ==============================================================
 
 The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The RCM resistors stand in a column of single bars beside the divider, in the order A B B A between two dummies. Every row of 1.41 um bars is then about as wide as the MOS rows, and the rows of 0.69 um bars carry the common-gate resistor and the filter side by side. The first-stage loads xm2a and xm2b have the size of a second-stage unit, so they sit in the middle of that array and need no dummies of their own. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
 
 The tracking units share diffusion. Two units on one drain strip belong to the same side, so each island pairs its units around the drain strips. The sinks form A B B A in pairs on both sides of xmrd, so their X and BAL halves have a common centroid and sit side by side in the row. Thirteen sources a side cannot form a common centroid in one row, so the pairs alternate with a lone unit at each end of the array. The centroids of the two sides then lie 0.37 um apart, along an array of 37 um. Sharing the strips makes both arrays little more than half as long as with one island per unit.
 
-Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes, xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
+Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes (both of ldo_comp), xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
 
-X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row and the two PMOS rows. In the extracted netlist GATE has 81.6 fF of wiring capacitance, of which 17.9 fF is to VIN and 9.4 fF to X, and X has 43.1 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With one island per unit in two long rows, as the units were first drawn, the same sums were 79.5 fF and 72.7 fF.
+X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row, the two PMOS rows and both rows of the path. In the extracted netlist GATE has 106.4 fF of wiring capacitance, of which 22.7 fF is to VIN, 9.4 fF to X and 9.4 fF to the path's QD, and X has 43.2 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). Before the path was drawn the same sums were 81.6 fF for GATE, 17.9 fF of it to VIN, and 43.1 fF for X. With one island per unit in two long rows, as the units were first drawn, they were 79.5 fF and 72.7 fF.
+
+Large-signal path
+-----------------
+
+ldo_slew takes the two rows at the top of the core, above the second stage, so that its PMOS row lies next to the other PMOS rows on GATE and its pass replicas stay close to GATE's column. The rows below are placed as before. ldo_slew and ldo_comp both have an xmpd and an xmcd, so the plan names every device of the path with its instance (``xslew.xmpd``), and a bare name means a device outside the path.
+
+Matched devices share one diffusion where they have one size and one gate net, and stand side by side where they do not:
+
+- The mirror xmdd and xmdm share one diffusion, with VIN on the middle strip.
+- The NBIAS sinks form one island, xmsd, xmtd1, xmtd2 and xmb1, so the two threshold sinks of the falling side lie next to the bias of its common gate.
+- The PBS sources form two islands side by side, xmus with the two threshold sources xmut1 and xmut2, and xmb3 with the diode xmb2.
+- The rising side's diode xmud and its copy xmum share one diffusion.
+- The steering pair xmqa and xmqb have different gates, so each is split into two islands of two fingers, placed A B B A.
+- The 1:20 pair xmto and xmpd, the common gates xmcd and xmb4, the diodes xms2 and xms4, and the pull-up xmpu with its diode xmuo stand side by side.
+- The pass replicas xms3, xmru and xmur stand together at the left end of the PMOS row, beside the replica switch xmsw.
+
+The 20 um devices and the 40 um steering pair are drawn in 10 um fingers, which Magic extracts as separate 10 um devices. These stay in the kit's widest model bin, as do the pass's 20 um fingers that the replicas copy. xmto stays one 1 um finger, so the 1:20 pair keeps the bins of the schematic. The path's rows have no dummies. Outside the core, SDN and SUP keep their 20 fF wire loads in ldo_drive, and the extraction adds 8.2 fF on SDN and 13.3 fF on SUP.
 
 Changing the netlist
 --------------------
 
-Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp or ldo_divider must also be added to ``ROWS`` in the script, by its instance name, and to ``FINGERS`` or ``PARTS`` if it is to be split. A list of names inside a row is one shared island, and ``interleave`` writes such a list from a pattern of A and B. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
+Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp, ldo_divider or ldo_slew must also be added to ``ROWS`` in the script, by its instance name (with ``xslew.`` in front for ldo_slew), and to ``FINGERS`` or ``PARTS`` if it is to be split. A list of names inside a row is one shared island, and ``interleave`` writes such a list from a pattern of A and B. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
 
 - a width does not split into its fingers on the 5 nm grid, or a finger would be under 0.42 um
 - a device of 7 um or more would get fingers under 7 um
@@ -105,20 +129,20 @@ Building
     make              # the GDS, then both sign-offs
     make test         # what CI runs: the GDS, validate and run both configurations, signoff/pending
 
-The GDS is never committed. ``signoff/ldo_core.toml`` (kind analog) includes the locked limits, lists ldo_core with this layout and its four schematic files, and runs the tran bench. The other blocks of the regulator stay schematic and come from the bench's own include of ``blocks/ldo_all.sp``. In ``signoff/ldo.toml`` ldo_core has the same layout key, so every bench of the regulator runs on the extracted core.
+The GDS is never committed. ``signoff/ldo_core.toml`` (kind analog) includes the locked limits, lists ldo_core with this layout and its five schematic files, and runs the tran bench. The other blocks of the regulator stay schematic and come from the bench's own include of ``blocks/ldo_all.sp``. In ``signoff/ldo.toml`` ldo_core has the same layout key, so every bench of the regulator runs on the extracted core.
 
 Results
 -------
 
-From ``signoff run -j 3 signoff/ldo_core.toml`` on the layout of this commit, which took about 10 s:
+From ``signoff run -j 2 signoff/ldo_core.toml`` on the layout of this commit, which took about 23 s:
 
 =====================  ==========================================================  ========
 Check                  Result                                                      Status
 =====================  ==========================================================  ========
 DRC                    no errors in the kit's KLayout deck or in Magic's full      pass
                        rules (antenna and density rules are not run)
-LVS                    114 devices and 7 ports match                               pass
-pex                    974.6 fF of wiring, capacitance only                        pass
+LVS                    152 devices and 9 ports match                               pass
+pex                    1275.4 fF of wiring, capacitance only                       pass
 core_regulation        met at every corner, see below                              pass
 planted fault          dummy_gate_on_signal caught by LVS                          pass
 =====================  ==========================================================  ========
@@ -126,9 +150,9 @@ planted fault          dummy_gate_on_signal caught by LVS                       
 =======  ===================================  ================  ==================================
 Corner   Output at 0.1, 1 and 10 mA           load_shift_mv     core_regulation (1.475 to 1.525 V)
 =======  ===================================  ================  ==================================
-tt       1.5052, 1.5027, 1.4984 V             -6.8              met
-ss_cold  1.5013, 1.4995, 1.4964 V             -4.9              met
-ff_hot   1.5100, 1.5073, 1.5013 V             -8.7              met
+tt       1.5052, 1.5032, 1.4996 V             -5.6              met
+ss_cold  1.5013, 1.4999, 1.4982 V             -3.2              met
+ff_hot   1.5112, 1.5076, 1.5027 V             -8.6              met
 =======  ===================================  ================  ==================================
 
 The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS dummy with the gate net of the device it copies. LVS then finds extra lvt devices on FB and D1A.
@@ -137,6 +161,38 @@ The regulator on the extracted core
 -----------------------------------
 
 Every row of ``signoff/ldo.toml`` runs on the extracted core, and the README gives the figures of the sign-off run named there. While the units were first drawn as one island each in two long rows, the loop and psr benches gave the same margins and rejection within 0.6 degrees and 0.2 dB as the compact layout (``signoff sim signoff/ldo.toml BENCH -j 3`` at ss_cold and ff_hot). With every wiring capacitor removed from both extracted netlists, the margins of the two layouts were within 0.3 degrees of each other, so the rest comes from the wiring.
+
+Every bench of ``signoff/ldo.toml`` but contrib ran once at tt with the path drawn, and once on commit 0d6b417, where ldo_slew was still a schematic block beside the drawn core (``signoff sim signoff/ldo.toml BENCHES --corner tt -j 2 --out DIR``, the older commit from an export of its tree). contrib perturbs schematic instances and runs only with ``--schematic``, so it was not run. The rows at tt:
+
+=====================================  ===============  ===============  ==========================
+Row (figure)                           ldo_slew         ldo_slew drawn   Change
+                                       schematic
+=====================================  ===============  ===============  ==========================
+fast_undershoot, rising edge           522.6 mV         538.2 mV         +15.6 mV (+3.0%)
+fast_undershoot, falling edge          101.3 mV         100.2 mV         -1.1 mV
+fast_overshoot, falling edge           280.9 mV         281.1 mV         +0.2 mV
+fast_bursts, rising edge               3                3
+fast_settle                            0.737 us         0.728 us         -1.3%
+undershoot, 1 us edges                 239.3 mV         240.9 mV         +0.7%
+line_step, worst of 12                 52.04 mV         52.06 mV         +0.04%
+supply_immunity, worst of 6            -0.895 mV        -0.903 mV        -0.01 mV
+ipd (ivin_ua)                          0.0354 uA        0.0355 uA        +0.1%
+iq (ignd_ua)                           115.87 uA        115.91 uA        +0.04%
+pm, 0.1 mA                             52.80 deg        52.95 deg        +0.16 deg
+stability, 0.3 mA                      57.27 deg        56.94 deg        -0.33 deg
+psr_1m, 1.8 V                          39.78 dB         39.79 dB         +0.01 dB
+psr_5meg_db, 1.95 V (record)           22.15 dB         21.46 dB         -0.69 dB
+psr_gain_2m                            -1.505 dB        -1.419 dB        +0.09 dB
+load_shift                             -5.655 mV        -5.648 mV
+wakeup                                 1.316 us         1.361 us         +3.5%
+ring_decay_up, 10 mA                   0.1015           0.0984           -3.0%
+ring_decay_down, 10 mA                 0.0871           0.0836           -4.1%
+model_psr, 1.8 V                       0.174 dB         0.139 dB         -0.035 dB
+vout_spread_light, 1.95 V              1.5264 V         1.5247 V         -1.7 mV
+vout_spread_full, 1.75 V               1.4786 V         1.4839 V         +5.4 mV
+=====================================  ===============  ===============  ==========================
+
+The drawn path loses 15.6 mV of the rising edge's undershoot, with nearly the same drop at 5 and 10 ns (50.5 and 193.2 mV against 50.5 and 192.8 mV), so the difference arises later in the edge, while the path conducts. The likely cause is the wiring that the path's nodes now carry, with 25 fF more on GATE. It was not traced further. The 30-sample rows moved more than the rest: the sigma of the output at 10 mA fell from 6.5 to 4.8 mV at 1.75 V, while the tran bench's outputs without mismatch are equal to 0.1 mV. The path's devices now sit inside the extracted core, so each sample likely draws other mismatch values for the same devices, and thirty samples estimate sigma only to within 0.78 to 1.21 of its value. This was not checked with more samples.
 
 Tool findings
 -------------

@@ -2,7 +2,7 @@
 
 cosrail-ldo is a capacitor-less low-dropout regulator for SKY130. It is a hard macro that makes 1.5 V at up to 10 mA from the 1.8 V rail of a microcontroller, for its clock and analog domain. The load is an on-chip 20 pF MIM capacitor, and the 0.9 V reference comes from outside the macro. Supply rejection is the main figure, and the design places a capacitor from the pass gate to VIN (gate-node cancellation), whose rejection is measured with and without it.
 
-The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core: the error amplifier, the compensator and the divider) is drawn by a klayout.db script, and every bench of the regulator runs on its extracted netlist. The capacitors, the pass device and the bias stay schematic.
+The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core: the error amplifier, the compensator, the divider and the large-signal path) is drawn by a klayout.db script, and every bench of the regulator runs on its extracted netlist. The capacitors, the pass device and the bias stay schematic.
 
 ## Block diagram
 
@@ -24,12 +24,12 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
 |---|---|---|
 | ldo | VIN VOUT VREF EN VSS | ldo_reg and ldo_psrcap, the macro |
 | ldo_reg | VIN VOUT VREF EN VSS GATE | ldo_drive, ldo_ccap and ldo_output, split at GATE |
-| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_slew, ldo_senscap, ldo_bias, wire loads of NBIAS, X, SDN and SUP |
+| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_senscap, ldo_bias, wire loads of NBIAS, X, SDN and SUP |
 | ldo_output | VIN VSS GATE VOUT | ldo_pass, ldo_cout, wire loads of GATE and VOUT |
-| ldo_core | VIN VSS VREF VOUT GATE NBIAS X | ldo_erramp, ldo_comp, ldo_divider (drawn) |
+| ldo_core | VIN VSS VREF VOUT GATE NBIAS X SDN SUP | ldo_erramp, ldo_comp, ldo_divider, ldo_slew (drawn) |
 | ldo_erramp | VIN VSS INP INN OUT NBIAS BAL TRK | nfet_01v8_lvt pair with RCM-set gain and load-tracking tails, pfet_01v8_lvt second stage into a self-biased cascode mirror |
 | ldo_comp | VIN VSS X INJ NBIAS BAL TRK | common gate from X into GATE and its copy into BAL, 1/500 replica of the pass, 16 sink units and 13 PMOS source units a side |
-| ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: a common gate on SDN and a diode on SUP, both referred to VSS, each dead-zoned against twice its bias; the pull-down is split between GATE and VIN by a pair steered from a 1/200 replica of the pass, and the pull-up is fed by a 1/200 replica; off when NBIAS falls (schematic) |
+| ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: a common gate on SDN and a diode on SUP, both referred to VSS, each dead-zoned against twice its bias; the pull-down is split between GATE and VIN by a pair steered from a 1/200 replica of the pass, and the pull-up is fed by a 1/200 replica; off when NBIAS falls |
 | ldo_senscap | VOUT SDN SUP | the two 0.4 pF sense capacitors of ldo_slew, cap_mim_m3_1 |
 | ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
 | ldo_divider | TOP FB VSS | five equal res_high_po units, two over three |
@@ -42,7 +42,7 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 5 signoff/ldo.toml` of the commit that last changed this table, with the reworked ldo_slew in place. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 5 signoff/ldo.toml` of the commit that last changed this table, with the reworked ldo_slew in place and still schematic. Every transistor figure runs ldo_core from its extracted layout and the other blocks from their schematics. Since then ldo_slew is drawn in ldo_core, and every bench has run once at tt on that layout (`doc/layout.rst`, section The regulator on the extracted core), but the sign-off has not run again. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/psr.sp` | psr_1meg_db, psr_2meg_db, psr_5meg_db, psr_gain_2meg_db (ldo against ldo_reg), nocff_1meg_db and cff_gain_1meg_db (Cff taken off VIN), pass Vsd and Vdsat, the three curves for the records |
 | `benches/loop.sp` | pm_deg, ugf_mhz, gm_db, lf_phase_deg, loop_1meg_db, from a two-sided probe at GATE, and dip_db with dip_mhz, the deepest dip of the gain between 1 MHz and the crossover below the highest gain above it (records only) |
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
-| `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges, and for the datasheet the waveforms with ldo_slew's current into GATE |
+| `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges, and for the datasheet the waveforms; with `path=1` on the schematic it also writes ldo_slew's current into GATE, whose devices have no names in the extracted core |
 | `benches/linestep.sp` | excursion_mv after each edge of a 100 mV supply step with 1 ns edges, up and back, then down and back |
 | `benches/immunity.sp` | shift_mv, the output's mean under a 100 mV supply sine at `freq` against the quiet output |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
@@ -130,7 +130,8 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make yield` | `yield.rst` | dc at tt, ss_cold and ff_hot, 1.75 and 1.95 V, with 300 mismatch samples from the seed 777: mean, sigma, the 3 and 4 sigma bounds and the count outside 1.475 to 1.525 V at 0.1 and 10 mA |
 | `make contributions` | `contributions.rst` | the contrib bench at tt, ss_cold, ff_hot and ff_hot_rchigh on the schematic: each matched group's sigma at the output from the kit's mismatch constants and its gain, at 0.1 and 10 mA, against 300 samples of dc, and the systematic output |
-| `make path-loop` | `path_loop.rst` | loop at 0.1, 0.3, 1, 3 and 10 mA at every corner, on the design and on a copy in `build/path_loop` without xslew, xsense and the wire loads of SDN and SUP: both margins and the margin that the path costs, against the 1 degree budget |
-| `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
+| `make path-loop` | `path_loop.rst` | loop at 0.1, 0.3, 1, 3 and 10 mA at every corner on the schematic, of the design and of a copy in `build/path_loop` without xslew in ldo_core and without xsense and the wire loads of SDN and SUP in ldo_drive: both margins and the margin that the path costs, against the 1 degree budget |
+| `make fastload-path` | `build/fastload_path` for the datasheet plot | fastload at tt on the schematic with `path=1` |
+| `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo`, from `build/fastload_path` and from `build/noise/noise.json` |
 
 The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first. The measures of the fastload, linestep and immunity decks are tested in plain ngspice on stand-ins for the ldo subcircuit that make known outputs.
