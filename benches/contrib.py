@@ -54,12 +54,12 @@ class Group:
 
 GROUPS = [
     Group("pair", "input pair", "ldo_erramp", r"xm1a\d+", r"xm1b\d+"),
-    Group("load", "first-stage loads", "ldo_erramp", "xm2a", "xm2b"),
+    Group("load", "first-stage loads", "ldo_erramp", r"xm2a\d*", r"xm2b\d*"),
     Group("rcm", "RCM", "ldo_erramp", "xrcma", "xrcmb"),
     Group("second", "second stage", "ldo_erramp", r"xm3a\d+", r"xm3b\d+"),
-    Group("mirror", "mirror lower devices", "ldo_erramp", "xm4a", "xm4b"),
-    Group("cascode", "mirror cascodes", "ldo_erramp", "xm5a", "xm5b"),
-    Group("fixed_sink", "X and BAL fixed sinks", "ldo_comp", "xmsf", "xmbf"),
+    Group("mirror", "mirror lower devices", "ldo_erramp", r"xm4a\d*", r"xm4b\d*"),
+    Group("cascode", "mirror cascodes", "ldo_erramp", r"xm5a\d*", r"xm5b\d*"),
+    Group("fixed_sink", "X and BAL fixed sinks", "ldo_comp", r"xmsf(\d+[ab])?", r"xmbf(\d+[ab])?"),
     Group("track_sink", "tracking sinks", "ldo_comp", r"xmsr\d+", r"xmbr\d+"),
     Group("cg", "common gate and its copy", "ldo_comp", "xmcg", "xmcgb"),
     Group("psource", "PMOS sources", "ldo_comp", r"xmpa\d+", r"xmpb\d+"),
