@@ -47,12 +47,12 @@ ROWS = [
     ("divider_b2", ["xr2", "xrcma.2"]),
     ("divider_a3", ["xr5", "dummy:xrcma"]),
     ("divider_dummy_high", ["dummy:xr1", "xrsb"]),
-    ("pair_low", ["xm4a.1", "xm4b.1", "xm4a.2", "xm4b.2",
+    ("pair_low", [["xm4a1", "xm4a2"], ["xm4b1", "xm4b2"], ["xm4b3", "xm4b4"], ["xm4a3", "xm4a4"],
                   "dummy:xm1a1", "xm1b3", "xm1a3", "xm1a4", "xm1b4", "dummy:xm1a1",
                   "xm0", "xm0r", "xm0t", "xmtd"]),
     ("pair_high", ["xm5a", "xm5b",
                    "dummy:xm1a1", "xm1a1", "xm1b1", "xm1b2", "xm1a2", "dummy:xm1a1",
-                   "xmp1", "xmpn", "xmcn"]),
+                   "xmp1", "xmpn", "xmcn", "xmfs", "xmfc", "xmfb"]),
     ("common_gate", ["xmcgr", "xmcgb", "xmcg",
                      interleave("AABBBBAAAABBBBAA", SINKS_X[:8], SINKS_BAL[:8]),
                      "xmrd",
@@ -64,7 +64,9 @@ ROWS = [
                       interleave("BBAABBAABBAAB", SOURCES_A[7:], SOURCES_B[6:]),
                       "xmp2", "xmp3"]),
     ("second_stage", ["dummy:xm3a1", "xm3a1", "xm3b1", "xm3a2", "xm3b2", "xm3a3", "xm3b3",
-                      "xm2a", "xm2b", "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1"]),
+                      ["xm2a2", "xm2a1"], ["xm2b2", "xm2b1"], ["xm2b3", "xm2b4"], ["xm2a3", "xm2a4"],
+                      "xm3a4", "xm3b4", "xm3a5", "xm3b5", "dummy:xm3a1",
+                      "xm6b", "xm6c", "xmr3", "xmr1", "xmr2"]),
 ]
 
 # Wide devices take the widest fingers their row allows. The load-tracking
@@ -78,13 +80,13 @@ FINGERS = {  # gate fingers in one diffusion
     "xmcgb": 10,
     "xmca": 2,
     "xmcb": 2,
+    "xmr1": 2,
+    "xmr2": 2,
 }
 
 PARTS = {  # parallel islands of a MOS, or series segments of a resistor
     "xmsf": 2,
     "xmbf": 2,
-    "xm4a": 2,
-    "xm4b": 2,
     "xmca": 2,
     "xmcb": 2,
     "xrcma": 2,
