@@ -16,7 +16,7 @@ xm0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * LOAD-TRACKING TAIL
 * the replica current 1:1, a sixteenth of the common-gate's tracking current
-xm0r TAIL TRK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm0r TAIL TRK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HEAVY-LOAD TAIL
 * A 64/1 copy of the pass has a higher threshold, so it adds almost nothing below

@@ -110,7 +110,30 @@ Before the changes below the output fell by 8.4 mV from 0.1 to 10 mA at tt and 1
 - The mirror's lower devices at 12/2 instead of 6/1: the light-load output at ff_hot rose by 3 mV.
 - The mirror's cascodes at 12/0.5 instead of 6/0.5, kept: at ff_hot, 0.1 mA the mirror carries 10 uA and sat in triode (84 mV of Vds against 150 mV of Vdsat), where the two halves follow their 3 mV Vds difference. The wider cascodes give it 107 mV, cut the light-load output at ff_hot by 2.5 mV and the highest vout sample from 1.5247 to 1.5195 V. The mirror still sits at the edge of triode there.
 
-The row stays in the pending list with its figures.
+The split of the offset came from operating points of copies of the blocks on the schematic at ff_hot, 1.95 V, 0.1 mA, with ideal sources forcing one pair of nodes at a time. The output read +11.6 mV as built, +5.3 mV with the BAL half of the second stage forced to GATE's Vsd, +8.2 mV with the mirror's lower devices forced to equal Vds, and +1.9 mV with both. The offset was then removed at both places, with these steps on the same copies:
+
+- lvt mirror cascodes raise CA and CB by 0.1 V, so the lower devices leave triode: +9.0 mV at ff_hot.
+- A BAL-side PMOS cascode whose gate follows GATE one lvt Vgs down (an NMOS follower) holds B3 near GATE: +4.8, +0.8 and -1.6 mV at ff_hot, tt and ss_cold. After a falling 100 ns edge, though, GATE rises to VIN, the follower lifts the cascode's gate and chokes the BAL half, and the dip after the overshoot fell from 1.404 to 1.285 V at tt (fastload on the schematic).
+- The cascode's gate from a fixed stack instead (one pass Vsg at the lightest load's density below VIN, less one cascode Vsg) puts B3 where GATE rests at light load, +1.4 mV at ff_hot. At ff_hot, 10 mA the BAL half then kept 0.38 V of Vsd against 0.45 V of Vdsat and the output fell by 22.5 mV.
+- Both cascodes in parallel, kept. B3 sits one Vsg above the lower of the two gates, so it follows GATE over the load range and stops at the light-load level when GATE rises to VIN.
+- The PMOS sources sat at the edge of triode at light load (87 mV of Vsd). Their cascode bias diode at an eighth of the diode's W/L instead of a quarter gives them about 0.15 V.
+
+On the schematic this leaves +3.5, +0.2 and -1.2 mV at 0.1 mA and -0.6, -1.4 and -1.7 mV at 10 mA at ff_hot, tt and ss_cold, and the supply moves the light-load output at tt by 0.5 mV from 1.75 to 1.95 V instead of 2.7 mV. The sign-off figures are in the README.
+
+Matching groups
+~~~~~~~~~~~~~~~
+
+The contribution record named the second stage, the mirror's lower devices and the input pair at 0.1 mA, and the tracking sinks and PMOS sources at 10 mA. Each group grows in units of its own size, as strings of two units where the current must stay. These steps were tried on the same copies, with the loop bench at ff_hot, 0.1 mA for the margin:
+
+- The second stage and its loads in pfet_01v8 (5.86 mV um against 10.89 for the lvt device) would halve their share. At ss_cold, 1.75 V, 10 mA the loads then need 1.47 V of Vsg, D1 falls to 0.28 V and crushes the pair, the rejection at 1 MHz at ss_cold fell from 42.4 to 21.6 dB, and the margin at ff_hot, 0.1 mA from 50.4 to 44.7 degrees. Dropped.
+- The mirror's lower devices as four parallel 6/1 units halve their sigma, but the units fall into weak inversion, where the current error per mV of threshold is highest, and the group's gain to the output doubled (1.8 to 3.7). Two strings of two units keep the unit's W/L and read 2.5 mV instead of 3.4 mV.
+- The X and BAL fixed sinks as two strings of two 4/4 units add drain capacitance at X, the common gate's source, and cost 1.5 degrees at ff_hot, 0.1 mA. Dropped.
+- Eight input-pair units a side load FB and cost 5 degrees there (45.0 degrees). Dropped.
+- RCM at 60 um raises A1 and divides every group after the pair, but the margin fell to 41.8 degrees. Dropped.
+- The tracking family (diode, sinks, the sources' mirror and the tail replica) and the PMOS sources as 8/2 units quarter the mismatch at 10 mA (5.5 to 4.2 mV of sigma at ff_hot in the contrib bench), but they hold four times the gate capacitance. With the 150 um filter resistor the dip after a falling 100 ns edge fell from 1.425 to 1.329 V at tt. With 75 um, in the sign-off run, the output took 1.21 to 1.76 us at ff_hot and ff_hot_rchigh to settle within 1 mV after the falling edge, against the project's 1 us, because at light load the diode carries only 0.2 uA to discharge those gates. The larger PMOS sources also let the rising edge's recovery overshoot by 130 mV more at tt on the schematic. Dropped: both families stay 4/1 units.
+- The first-stage loads as two strings of two 10/4 units a side, kept.
+
+The input pair and the second stage stay at their size, because both load a node inside the loop (FB and D1), and the tracking family stays small for its speed, so the random part stays above the plan's 4 mV at 0.1 mA and at 10 mA (section Untrimmed spread at 0.1 mA).
 
 Large-signal path at the gate
 -----------------------------
