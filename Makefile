@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop immunity plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -119,6 +119,11 @@ contributions: python-packages
 path-loop: records-layouts
 	$(PYTHON) scripts/path_loop.py --jobs $(JOBS)
 
+# two points at a time whatever JOBS says, each a single ngspice process
+immunity: records-layouts
+	$(PYTHON) scripts/immunity.py --jobs 2
+	$(MAKE) --no-print-directory plot-immunity
+
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
 
@@ -127,7 +132,7 @@ records-layouts: python-packages
 	@if [ -n "$(LAYOUTS)" ]; then $(MAKE) --no-print-directory gds; fi
 
 # PLOTS
-plots: plot-psr plot-ringdown plot-model
+plots: plot-psr plot-ringdown plot-model plot-immunity
 
 plot-psr: python-packages
 	$(PYTHON) scripts/plots.py psr --data build/sweep/psr_curves.json --out doc/psr_curves.png
@@ -137,6 +142,9 @@ plot-ringdown: python-packages
 
 plot-model: python-packages
 	$(PYTHON) scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
+
+plot-immunity: python-packages
+	$(PYTHON) scripts/plots.py immunity --data build/immunity/immunity.json --out doc/datasheet/immunity.png
 
 # DATASHEET
 # Drawn from the last sign-off run, which this target does not start. Both steps run even when one fails.

@@ -1,10 +1,12 @@
 import argparse
 import json
+import math
 import sys
 import textwrap
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -64,13 +66,49 @@ def draw_ringdown(data, path):
     save(figure, path)
 
 
+# SUPPLY IMMUNITY
+# A frequency where the top amplitude did not reach the shift has no value, and is marked at the top.
+
+IMMUNITY_STYLES = [("C0", 4, "C0"), ("C1", 8, "none")]  # colour, size of the top marker, its fill
+
+
+def draw_immunity(data, path):
+    top, freqs = data["top_v"], data["freqs"]
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for (label, amplitudes), (color, size, fill) in zip(data["curves"].items(), IMMUNITY_STYLES):
+        if any(amp is not None for amp in amplitudes):
+            axes.plot(freqs, [math.nan if amp is None else amp for amp in amplitudes], "-o", color=color,
+                      linewidth=1.3, markersize=4, label=f"mean moved by {label}")
+        beyond = [freq for freq, amp in zip(freqs, amplitudes) if amp is None]
+        if beyond:
+            axes.plot(beyond, [top] * len(beyond), "^", color=color, markersize=size, markerfacecolor=fill,
+                      linestyle="none", label=f"{label} not reached at {top:g} V")
+    axes.axhline(data["row_v"], color="0.4", linestyle="--", linewidth=0.8,
+                 label=f"{data['row_v'] * 1e3:g} mV of the supply_immunity row")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_ylim(data["row_v"] * 0.7, top * 1.5)
+    axes.set_yticks([0.1, 0.2, 0.3, 0.5], ["0.1", "0.2", "0.3", "0.5"])
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("sine amplitude at the supply pin (V)")
+    axes.set_title(textwrap.fill(data["title"], 80), fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    save(figure, path)
+
+
+DRAWINGS = {"psr": draw_psr, "ringdown": draw_ringdown, "immunity": draw_immunity}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["psr", "ringdown"])
+    parser.add_argument("kind", choices=sorted(DRAWINGS))
     parser.add_argument("--data", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    (draw_psr if args.kind == "psr" else draw_ringdown)(load(args.data), args.out)
+    DRAWINGS[args.kind](load(args.data), args.out)
 
 
 if __name__ == "__main__":

@@ -83,12 +83,13 @@ def toml_table(name, entries):
 # RUNS
 
 def run_sim(config, benches, out, corner, at=None, samples=None, jobs=1, log=None, seed=None, schematic=False):
-    """Run signoff sim from the project's root and return its text."""
+    """Run signoff sim from the project's root and return its text. at is one setting such as
+    "iload=0.001,0.01", or a list of them for several parameters."""
     command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if schematic:
         command.append("--schematic")
-    if at:
-        command += ["--at", at]
+    settings = [at] if isinstance(at, str) else list(at or [])
+    command += [word for setting in settings if setting for word in ("--at", setting)]
     if samples is not None:
         command += ["--samples", str(samples)]
     if seed is not None:

@@ -106,7 +106,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/loadstep.sp` | undershoot_mv, overshoot_mv |
 | `benches/fastload.sp` | undershoot_mv, overshoot_mv, turns and settle_us after each edge, drop_5ns_mv, drop_10ns_mv and gate_8ns_mv after the first, for a 0.1 to 10 mA step and back with 100 ns edges, and for the datasheet the waveforms with ldo_slew's current into GATE |
 | `benches/linestep.sp` | excursion_mv after each edge of a 100 mV supply step with 1 ns edges, up and back, then down and back |
-| `benches/immunity.sp` | shift_mv, the output's mean under a 100 mV supply sine at `freq` against the quiet output |
+| `benches/immunity.sp` | shift_mv, the output's mean under a supply sine at `freq` against the quiet output. The sine is 100 mV unless `amp` sets it, and `tmean`, `window` and `pace` shorten the run above 100 MHz for the records |
 | `benches/wakeup.sp` | t_wake_us (last exit from the 2% band), overshoot_mv |
 | `benches/iq.sp` | ignd_ua |
 | `benches/pd.sp` | ivin_ua, t_discharge_us, vout_off_mv |
@@ -130,6 +130,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make model-record` | `model.rst`, `doc/model_rejection.png` | model at tt at 0.1, 1 and 10 mA, 1.8 and 1.95 V |
 | `make yield` | `yield.rst` | dc at tt, ss_cold and ff_hot, 1.75 and 1.95 V, with 300 mismatch samples from the seed 777: mean, sigma, the 3 and 4 sigma bounds and the count outside 1.475 to 1.525 V at 0.1 and 10 mA |
 | `make contributions` | `contributions.rst` | the contrib bench at tt, ss_cold, ff_hot and ff_hot_rchigh on the schematic: each matched group's sigma at the output from the kit's mismatch constants and its gain, at 0.1 and 10 mA, against 300 samples of dc, and the systematic output |
+| `make immunity` | `immunity.rst`, `doc/datasheet/immunity.png` | immunity at tt, 1 mA, 1.85 V, from 1 MHz to 1 GHz: the sine amplitude that moves the output's mean by 10 and by 100 mV, by bisection from 0 to 0.5 V, two points at a time |
 | `make path-loop` | `path_loop.rst` | loop at 0.1, 0.3, 1, 3 and 10 mA at every corner, on the design and on a copy in `build/path_loop` without xslew, xsense and the wire loads of SDN and SUP: both margins and the margin that the path costs, against the 1 degree budget |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo` and from `build/noise/noise.json` |
 

@@ -3,3 +3,4 @@ The model_* files are written by hand in the layout of ngspice's `print` and `wr
 The yield_* files are in the layout of signoff's spec/values.csv and of a dc sample's ngspice log. yield_values.csv holds four samples at 1.75 and 1.95 V with round values, and the garbled and truncated ones are the same with one value broken or the last line removed.
 The linestep, immunity and fastload stand-ins (`*_standin*.sp`) replace the ldo subcircuit under a copy of a bench deck in tests/test_benches.py, and drive the output with independent sources so that every figure has a known answer. standin_aborts.sp stops the run at `t_abort`, where a node loses its solution, and standin_missing_block.sp instantiates a block that does not exist. fastload_standin_path.sp gives the fastload stand-ins ldo_slew's pull-up and pull-down under their own instance names, as level 1 devices with currents of 40 and 100 uA, and fastload_standin_nopath.sp gives them none.
 datasheet/fastload_wave.txt holds a few points of the fastload bench's four vectors about both edges, and datasheet/fastload_wave_old.txt the same without the path's current, as the bench wrote them before.
+The immunity_* logs are in the layout of `signoff sim`'s output for one point of the immunity bench. immunity_point.log is the output of a run at 1 MHz and 0.5 V. The failed, none, garbled and other_amp ones are the same with the run failed in ngspice, the shift left without a value, the shift given with a unit, or the amplitude changed to 0.25 V.
