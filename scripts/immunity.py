@@ -32,19 +32,19 @@ CHECK = {"freq": 1e9, "amp": TOP_V, "pace": 6}
 
 # SETTINGS
 
-def settings(freq, amp, pace=None):
-    """The --at settings of one point, amp given as a number or as a name for the text."""
+def settings(freq, amp, pace=None, fast=None):
+    """The --at settings of one point. freq and amp may be names for the text, given fast."""
     values = {"vdd": SUPPLY_V, "iload": LOAD_A, "freq": freq, "amp": amp}
-    if freq >= FAST_FROM_HZ:
+    if freq >= FAST_FROM_HZ if fast is None else fast:
         values.update(FAST)
     if pace is not None:
         values["pace"] = pace
     return [f"{name}={value if isinstance(value, str) else repr(value)}" for name, value in values.items()]
 
 
-def command_text(freq, amp="A"):
+def command_text(freq="F", amp="A", fast=False):
     return (f"signoff sim {sr.CONFIG} {BENCH} --corner {CORNER} "
-            + " ".join(f"--at {setting}" for setting in settings(freq, amp)))
+            + " ".join(f"--at {setting}" for setting in settings(freq, amp, fast=fast)))
 
 
 def frequency_text(freq):
@@ -203,7 +203,13 @@ def ratio_text(result):
     return f"{high} times" if low == high else f"{low} to {high} times"
 
 
-def findings(sweeps):
+def crossed(check):
+    """The shifts that the step check and the point it repeats put on different sides."""
+    base, checked = check
+    return [threshold for threshold in SHIFTS_MV if (abs(base) >= threshold) != (abs(checked) >= threshold)]
+
+
+def findings(sweeps, check):
     """Paragraphs on what the curve shows, from the results alone."""
     first, last = SHIFTS_MV
     paragraphs = []
@@ -233,6 +239,8 @@ def findings(sweeps):
         paragraphs.append(
             f"At {frequencies_text(point['freq'] for point in quiet)} even {TOP_V:g} V moves the mean by less than "
             f"{first} mV ({listing(format(point['shifts'][TOP_V], '+.2f') for point in quiet)} mV).")
+        if first in crossed(check) and CHECK["freq"] in [point["freq"] for point in quiet]:
+            paragraphs[-1] += f" At {frequency_text(CHECK['freq'])} that depends on the step, as the step check below shows."
     if not reached(sweeps, last):
         largest = max(sweeps, key=lambda point: abs(point["shifts"][TOP_V]))
         paragraphs[-1] += (f" No frequency reaches {last} mV by {TOP_V:g} V, and the largest shift at "
@@ -248,7 +256,7 @@ def findings(sweeps):
     return "".join(paragraph + "\n\n" for paragraph in paragraphs)
 
 
-def paper_text(sweeps):
+def paper_text(sweeps, check):
     first, last = SHIFTS_MV
     text = (f"The immunity paper (Modeling and simulation of LDO regulator susceptibility to conducted "
             f"electromagnetic interference, Section II.D) counts a failure when the output's mean moves by "
@@ -271,8 +279,11 @@ def paper_text(sweeps):
             break
         tail.insert(0, point["freq"])
     if tail:
-        text += (f" Even so, {TOP_V:g} V moves the mean by less than {first} mV from "
-                 f"{frequency_text(tail[0])} up.")
+        text += f" Even so, {TOP_V:g} V moves the mean by less than {first} mV from {frequency_text(tail[0])} up"
+        if first in crossed(check) and CHECK["freq"] in tail:
+            text += (f" on the record's step, though at {frequency_text(CHECK['freq'])} the finer step of the "
+                     "check reaches it")
+        text += "."
     if reached(sweeps, first) and not found:
         text += (f" The project's row is ten times tighter than the paper's criterion, and it is the {first} mV "
                  f"column that finds the limits below {TOP_V:g} V.")
@@ -293,13 +304,13 @@ def monotonic_text(sweeps):
               "crossing of several.\n\n")
 
 
-def check_text(base, checked):
+def check_text(check):
+    base, checked = check
     text = (f"The step check repeats the {frequency_text(CHECK['freq'])} point at {CHECK['amp']:g} V with "
             f"``pace={CHECK['pace']}``, twice the steps, and reads {checked:+.2f} mV against {base:+.2f} mV. ")
-    crossed = [threshold for threshold in SHIFTS_MV if (abs(base) >= threshold) != (abs(checked) >= threshold)]
-    if crossed:
+    if crossed(check):
         return text + ("The finer step puts the shift on the other side of "
-                       + " and ".join(f"{threshold} mV" for threshold in crossed)
+                       + " and ".join(f"{threshold} mV" for threshold in crossed(check))
                        + ", so the table at that frequency depends on the step.\n\n")
     return text + "Both lie on the same side of both shifts.\n\n"
 
@@ -312,19 +323,19 @@ def write_record(path, sweeps, kinds, check):
         f"The immunity bench feeds the macro from {SUPPLY_V:g} V through 0.5 ohm with a {LOAD_A * 1e3:g} mA load "
         "and adds a sine at the supply pin from 5 us, after EN has risen at 1 us. The shift is the output's mean "
         "over whole periods of the sine against its mean over the microsecond before the sine starts. At each "
-        f"frequency the script searches the amplitude that moves the mean by {SHIFTS_MV[0]} mV and by "
+        f"frequency the script searches for the amplitude that moves the mean by {SHIFTS_MV[0]} mV and by "
         f"{SHIFTS_MV[1]} mV, in either sign, at {CORNER}. A run at {TOP_V:g} V comes first, and where it does not "
         f"reach the shift the table says more than {TOP_V:g} V. Otherwise the range from 0 to {TOP_V:g} V is "
         f"halved {STEPS} times, and the table gives the smallest amplitude that reached the shift, within "
         f"{resolution_mv:.2f} mV above the largest that did not. Zero amplitude is taken to give no shift and "
         "is not run. The two searches share the runs that they have in common.\n\n"
-        f"Each run is ``{command_text(FREQS[0])}`` with the frequency and amplitude A of the point, "
+        f"Each run is ``{command_text()}`` with the frequency F and amplitude A of the point, "
         f"{sr.netlist_text(kinds)}. Up to 100 MHz the bench keeps the settings of the row supply_immunity, "
         "a step of a twentieth of the period from the start and the mean from 7 to 8 us. From "
-        f"{frequency_text(FAST_FROM_HZ)} the run adds "
-        + ", ".join(f"``{name}={value!r}``" for name, value in FAST.items())
-        + ": the mean is read over 0.2 us from 5.4 us, and the step is left to truncation error on a pacing "
-          "sine at three times the frequency, about 22 steps a period from 5 us, with large steps before. "
+        f"{frequency_text(FAST_FROM_HZ)} the run adds ``"
+        + " ".join(f"--at {name}={value!r}" for name, value in FAST.items())
+        + "``. The mean is then read over 0.2 us from 5.4 us, and the step is left to truncation error on a "
+          "pacing sine at three times the frequency, about 22 steps a period from 5 us, with large steps before. "
           f"The record ran {sum(len(point['shifts']) for point in sweeps) + 1} points with the step check "
           "below, two at a time, each a single ngspice process.\n\n")
 
@@ -332,12 +343,12 @@ def write_record(path, sweeps, kinds, check):
     text += table(sweeps) + "\n"
     text += ("Mean moved gives the sign of the shift at the amplitude in the table, and Runs counts the "
              "amplitudes simulated at that frequency.\n\n")
-    text += findings(sweeps)
+    text += findings(sweeps, check)
     text += monotonic_text(sweeps)
-    text += check_text(*check)
+    text += check_text(check)
 
     text += "Failure criterion\n-----------------\n\n"
-    text += paper_text(sweeps)
+    text += paper_text(sweeps, check)
     text += (".. image:: ../datasheet/immunity.png\n\n"
              "The curve is drawn by ``make plot-immunity`` (scripts/plots.py) from the same run.\n")
     sr.write_file(path, text)

@@ -53,7 +53,8 @@ class ReadTests(unittest.TestCase):
         self.assertEqual(slow, ["vdd=1.85", "iload=0.001", "freq=100000000.0", "amp=0.25"])
         fast = immunity.settings(1e9, 0.5)
         self.assertEqual(fast[4:], ["tmean=5.4e-06", "window=2e-07", "pace=3"])
-        self.assertIn("--at amp=A --at tmean=5.4e-06", immunity.command_text(1e9))
+        self.assertIn("--at freq=F --at amp=A --at tmean=5.4e-06", immunity.command_text(fast=True))
+        self.assertTrue(immunity.command_text().endswith("--at freq=F --at amp=A"))
 
 
 # BISECTION
@@ -129,8 +130,15 @@ class RecordTests(unittest.TestCase):
         self.assertIn("``make immunity`` (scripts/immunity.py)", text)
         self.assertIn("reads +12.50 mV against +2.00 mV", text)
         self.assertIn("other side of 10 mV", text)
+        self.assertIn("At 1 GHz that depends on the step", text)
+        self.assertIn("the finer step of the check reaches it", text)
         self.assertIn("signoff sim signoff/ldo.toml immunity --corner tt", text)
         self.assertIn("more than 0.5 V", text)
+
+    def test_check_on_the_same_side(self):
+        self.assertEqual(immunity.crossed((3.9, 8.0)), [])
+        self.assertEqual(immunity.crossed((-3.9, -15.0)), [10])
+        self.assertIn("same side of both shifts", immunity.check_text((3.9, 8.0)))
 
 
 if __name__ == "__main__":
