@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path plots plot-psr plot-ringdown plot-model records-layouts test-scripts datasheet
+.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path immunity plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -132,6 +132,11 @@ fastload-path: records-layouts
 	test -s build/fastload_path/spec/fastload/tt_path_1.0/fastload_path.txt || \
 	  { echo "fastload-path: the run wrote no path current"; exit 1; }
 
+# two points at a time whatever JOBS says, each a single ngspice process
+immunity: records-layouts
+	$(PYTHON) scripts/immunity.py --jobs 2
+	$(MAKE) --no-print-directory plot-immunity
+
 test-scripts: python-packages
 	$(PYTHON) -m pytest -q tests
 
@@ -140,7 +145,7 @@ records-layouts: python-packages
 	@if [ -n "$(LAYOUTS)" ]; then $(MAKE) --no-print-directory gds; fi
 
 # PLOTS
-plots: plot-psr plot-ringdown plot-model
+plots: plot-psr plot-ringdown plot-model plot-immunity
 
 plot-psr: python-packages
 	$(PYTHON) scripts/plots.py psr --data build/sweep/psr_curves.json --out doc/psr_curves.png
@@ -150,6 +155,9 @@ plot-ringdown: python-packages
 
 plot-model: python-packages
 	$(PYTHON) scripts/plots.py psr --data build/model/model_curves.json --out doc/model_rejection.png
+
+plot-immunity: python-packages
+	$(PYTHON) scripts/plots.py immunity --data build/immunity/immunity.json --out doc/datasheet/immunity.png
 
 # DATASHEET
 # Drawn from the last sign-off run and from build/fastload_path (make fastload-path), which this
