@@ -158,7 +158,9 @@ Each sense capacitor (1 pF) drives a diode biased at 10 uA, whose mirror copy is
 Untrimmed spread at 0.1 mA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Over 30 samples, mean plus 3 sigma at 0.1 mA is 1.5268 V at tt, 1.95 V, against the project's 1.522 V. The light-load offset and the second-stage and mirror mismatch are the causes (section Load shift), and the resizing that the contribution table calls for is not done yet.
+Over 30 samples, mean plus 3 sigma at 0.1 mA was 1.5268 V at tt, 1.95 V, against the project's 1.522 V. With the offset removed and the loads and the mirror enlarged (sections Load shift and Matching groups), the sign-off run named in the README reads 1.5117 V and the worst mean minus 3 sigma 1.4856 V, so vout_spread_light and vout_spread_full are met at every corner at 1.75 and 1.95 V.
+
+The plan's 4 mV of sigma is not reached. The contribution record (``make contributions``) gives 4.89 to 5.52 mV at 0.1 mA, where the second stage (2.66 to 3.20 mV), the mirror (2.10 to 2.57 mV) and the input pair (2.27 mV) lead, and 4.04 to 6.55 mV at 10 mA, where the tracking sinks (up to 4.45 mV) and the PMOS sources (up to 3.84 mV) lead. The 10 mA figure was 5.49 mV in the record before the heavy-load tail was mirrored 1:1. Each of the leading groups loads a node inside the loop or slows the tracking when it grows, as the steps above show, so the spread is left at this size. The yield record (``make yield``) gives the 300-sample bounds.
 
 Large-signal path immune to the supply
 --------------------------------------
