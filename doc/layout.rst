@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 152 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 100.9 um wide and 148.6 um tall (14991 um2 by signoff's area figure). Before the path was drawn it was 116.2 um tall (11721 um2).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 172 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 114.6 um wide and 152.6 um tall (18784 um2 by signoff's area figure). Before the path was drawn it was 100.9 by 116.2 um (11721 um2).
 
 .. image:: ldo_core_layout.png
 
@@ -31,12 +31,13 @@ xmcg, xmcgb                             ten fingers of 8 um
 xmsr1 to xmsr16, xmbr1 to xmbr16        two shared islands of 16 fingers of 4 um
 xmpa1 to xmpa13, xmpb1 to xmpb13        two shared islands of 13 fingers of 4 um
 xmlim                                   two fingers of 8 um
-xmsf, xmbf, xm4a, xm4b                  two islands of half the width
+xmsf, xmbf                              two islands of half the width
 xry                                     three bars of 50 um
 xrrf                                    five bars of 30 um
 xrcma, xrcmb                            two bars of 23.5 um
 xslew.xmqa, xslew.xmqb                  two islands, each of two 10 um fingers
 xslew.xmpd, xmsw, xms3, xmru            two fingers of 10 um
+xmr1, xmr2                              two fingers of 10 um
 ======================================  ==========================================
 
 netgen merges parallel devices and series resistors before it compares sizes, so a device drawn in parts matches its single schematic instance. Note that every extra bar adds one resistor head to the extracted netlist. In the kit's model a head is about 221 Ohm on a 1.41 um bar and 409 Ohm on a 0.69 um bar, so xry reads about 1.2% high and each RCM resistor about 2% high.
@@ -44,7 +45,7 @@ netgen merges parallel devices and series resistors before it compares sizes, so
 Finger width
 ------------
 
-The kit's MOS models change bin at 7 um of width, and every wide device of the schematic lies in that widest bin. The script stops when a finger of such a device would fall below 7 um. Inside the bin the finger width still matters, because the load-tracking balance set by xmtr moves with it, and the rejection at 1 MHz follows that balance. The fingers are therefore as wide as their rows allow. PMOS fingers stay under 14.3 um, because the row's only n-tap lies above the gates and LU.3 asks for every p-diffusion to be within 15 um of an n-tap. The halves of xmsf, xmbf and the cascode mirror fall in a narrower bin than the whole devices, which moved the tran outputs by 0.3 mV or less at tt, measured with a copy of the script that leaves them whole.
+The kit's MOS models change bin at 7 um of width, and every wide device of the schematic lies in that widest bin. The script stops when a finger of such a device would fall below 7 um. Inside the bin the finger width still matters, because the load-tracking balance set by xmtr moves with it, and the rejection at 1 MHz follows that balance. The fingers are therefore as wide as their rows allow. PMOS fingers stay under 14.3 um, because the row's only n-tap lies above the gates and LU.3 asks for every p-diffusion to be within 15 um of an n-tap. The halves of xmsf and xmbf fall in a narrower bin than the whole devices, which moved the tran outputs by 0.3 mV or less at tt, measured with a copy of the script that leaves them whole.
 
 The load-tracking sinks and the matched PMOS sources are separate 4/1 instances in the netlist, each the size of its diode (xmrd for the sinks, xmpd for the sources). The mirror ratios are then counts of identical devices, 16 sinks and 13 sources a side against one diode, and hold in every model bin. The ratio, and with it the rejection at 1 MHz, holds only while every unit has the width of its diode, so each unit is drawn as one 4 um finger. The 7 um rule does not apply to them, because each one is a 4 um instance. On the earlier netlist, where the sinks and sources were single wide devices, wider fingers on xmtr, the sources and the cascodes moved the rejection at ff_hot, 1.8 V, from 25.96 dB to 28.4 dB, against 33.5 dB on the schematic.
 
@@ -61,18 +62,22 @@ filter                          xrrf.4 beside xrrf.5
 divider (7 rows)                dummy, xr3, xr1, xr4, xr2, xr5, dummy (A B A B A), with the RCM
                                 column beside them: dummy, xrcma.1, xrcmb.1, xrcmb.2, xrcma.2,
                                 dummy (A B B A), and xrsb beside the upper divider dummy
-pair, lower                     xm4a and xm4b halves interleaved, dummy, xm1b3, xm1a3, xm1a4,
-                                xm1b4, dummy (BAAB), xm0, xm0r, xm0t, xmtd
+pair, lower                     the mirror's strings of two, xm4a1-2, xm4b1-2, xm4b3-4, xm4a3-4
+                                (A B B A), dummy, xm1b3, xm1a3, xm1a4, xm1b4, dummy (BAAB), xm0,
+                                xm0r, xm0t, xmtd
 pair, upper                     xm5a beside xm5b, dummy, xm1a1, xm1b1, xm1b2,
-                                xm1a2, dummy (ABBA), xmp1, xmpn, xmcn
+                                xm1a2, dummy (ABBA), xmp1, xmpn, xmcn, the follower xmfs with
+                                its sink xmfc, and xmfb
 common gate                     xmcgr, xmcgb beside xmcg, eight sinks a side (AABBBBAA twice),
                                 xmrd, eight sinks a side (AABBBBAA twice), xmsf and xmbf halves
                                 interleaved
 PMOS sources                    xmtr, xmrep, xmlim, xmca and xmcb halves interleaved, xmcd,
                                 seven A and six B sources, xmpd, six A and seven B sources,
                                 xmp2, xmp3
-second stage                    dummy, xm3a1 to xm3b3 interleaved ABAB, xm2a, xm2b, xm3a4 to
-                                xm3b5 interleaved ABAB, dummy
+second stage                    dummy, xm3a1 to xm3b3 interleaved ABAB, the load strings
+                                xm2a1-2, xm2b1-2, xm2b3-4, xm2a3-4 (A B B A), xm3a4 to xm3b5
+                                interleaved ABAB, dummy, the BAL-side cascodes xm6b and xm6c,
+                                and their bias stack xmr3, xmr1, xmr2
 path, PMOS                      xmsw, xms3, xmru, xmur, xmuo, xmpu, xmdd with xmdm, xmus with
                                 xmut1 and xmut2, xmb3 with xmb2, xcb1, xms1, xmo1, xmi4, xmi2
 path, NMOS                      xmqa and xmqb halves ABBA, xms2, xms4, xmo2 with xmo3, xmpd,
@@ -80,13 +85,13 @@ path, NMOS                      xmqa and xmqb halves ABBA, xms2, xms4, xmo2 with
                                 xmud with xmum, xmi1, xmi3
 ==============================  ==============================================================
 
-The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The RCM resistors stand in a column of single bars beside the divider, in the order A B B A between two dummies. Every row of 1.41 um bars is then about as wide as the MOS rows, and the rows of 0.69 um bars carry the common-gate resistor and the filter side by side. The first-stage loads xm2a and xm2b have the size of a second-stage unit, so they sit in the middle of that array and need no dummies of their own. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
+The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The RCM resistors stand in a column of single bars beside the divider, in the order A B B A between two dummies. Every row of 1.41 um bars is then about as wide as the MOS rows, and the rows of 0.69 um bars carry the common-gate resistor and the filter side by side. The first-stage loads are strings of two units of the second stage's size, so they sit in the middle of that array, A B B A, and need no dummies of their own. The mirror's lower devices are strings of two as well, A B B A in the lower pair row. Each string is one island whose middle strip is the node between its units. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
 
 The tracking units share diffusion. Two units on one drain strip belong to the same side, so each island pairs its units around the drain strips. The sinks form A B B A in pairs on both sides of xmrd, so their X and BAL halves have a common centroid and sit side by side in the row. Thirteen sources a side cannot form a common centroid in one row, so the pairs alternate with a lone unit at each end of the array. The centroids of the two sides then lie 0.37 um apart, along an array of 37 um. Sharing the strips makes both arrays little more than half as long as with one island per unit.
 
 Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes (both of ldo_comp), xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
 
-X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row, the two PMOS rows and both rows of the path. In the extracted netlist GATE has 106.4 fF of wiring capacitance, of which 22.7 fF is to VIN, 9.4 fF to X and 9.4 fF to the path's QD, and X has 43.2 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). Before the path was drawn the same sums were 81.6 fF for GATE, 17.9 fF of it to VIN, and 43.1 fF for X. With one island per unit in two long rows, as the units were first drawn, they were 79.5 fF and 72.7 fF.
+X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row, the two PMOS rows and both rows of the path. In the extracted netlist GATE has 121.6 fF of wiring capacitance, of which 22.5 fF is to VIN, 9.4 fF to X, 9.5 fF to the path's QD and 11.0 fF to BAL, and X has 45.7 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With the path drawn and before the BAL-side cascodes and the larger mirror were added, the same sums were 106.4 fF for GATE and 43.2 fF for X, and before the path was drawn 81.6 fF for GATE, 17.9 fF of it to VIN, and 43.1 fF for X. With one island per unit in two long rows, as the units were first drawn, they were 79.5 fF and 72.7 fF.
 
 Large-signal path
 -----------------
