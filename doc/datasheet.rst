@@ -56,7 +56,7 @@ The following figures are records rather than rows. Each is on the extracted cor
 - Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 38.4 to 40.6 dB at 1.8 V, and phase margin at 0.1 mA 47.8 to 57.2 degrees with a sigma of 2.0 degrees (``make mismatch``, doc/records/mismatch.rst).
 - Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 36.3 dB or more and phase margin 48.5 degrees or more (``make crossings``, doc/records/crossings.rst).
 - The small-signal model agrees with the transistors within 0.7 dB at 1 MHz at 0.1, 1 and 10 mA, and within 3.9 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
-- Supply immunity at tt, 1 mA, 1.85 V: a sine of 0.260 to 0.432 V at the supply pin moves the output's mean by 10 mV from 1 to 30 MHz, and 0.5 V moves it by less than 100 mV at every frequency from 1 MHz to 1 GHz (``make immunity``, doc/records/immunity.rst).
+- Supply immunity at tt, 1 mA, 1.85 V: a sine of 0.322 to 0.420 V at the supply pin moves the output's mean by 10 mV from 1 to 10 MHz, from 30 MHz up 0.5 V moves it by less than 10 mV, and 0.5 V moves it by less than 100 mV at every frequency from 1 MHz to 1 GHz (``make immunity``, doc/records/immunity.rst).
 
 Typical curves
 --------------
@@ -69,7 +69,7 @@ Supply rejection of the macro, without ldo_psrcap, and with Cff returned to a qu
 
 .. image:: datasheet/immunity.png
 
-Amplitude of a sine at the supply pin that moves the output's mean by 10 mV and by 100 mV, at tt, 1 mA and 1.85 V, found by bisection from 0 to 0.5 V by ``make immunity`` (each point is ``signoff sim signoff/ldo.toml immunity --corner tt`` at its frequency and amplitude, doc/records/immunity.rst). The mean moves by 10 mV at 0.432 V at 1 MHz and at 0.260 V at 30 MHz, amplitudes that already take the supply outside 1.75 to 1.95 V. From 100 MHz up, 0.5 V moves it by less than 10 mV, and no frequency reaches the 0.1 V at which the immunity paper (Modeling and simulation of LDO regulator susceptibility to conducted electromagnetic interference, Section II.D) counts a failure. The 1 GHz point depends on the time step, since twice the steps read 15.7 mV at 0.5 V against 3.9 mV.
+Amplitude of a sine at the supply pin that moves the output's mean by 10 mV and by 100 mV, at tt, 1 mA and 1.85 V, found by bisection from 0 to 0.5 V by ``make immunity`` (each point is ``signoff sim signoff/ldo.toml immunity --corner tt`` at its frequency and amplitude, doc/records/immunity.rst). The mean moves by 10 mV at 0.420 V at 1 MHz and at 0.322 V at 10 MHz, amplitudes that already take the supply outside 1.75 to 1.95 V. From 30 MHz up, 0.5 V moves it by less than 10 mV, and no frequency reaches the 0.1 V at which the immunity paper (Modeling and simulation of LDO regulator susceptibility to conducted electromagnetic interference, Section II.D) counts a failure. The 1 GHz point depends on the time step, since twice the steps read 18.4 mV at 0.5 V against 5.2 mV.
 
 .. image:: datasheet/loop.png
 
