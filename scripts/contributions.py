@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import sys
@@ -258,11 +257,7 @@ def write_record(args, cases, labels, devices, systematic, sampled, commands, ki
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/contrib")
-    parser.add_argument("--record", default="doc/records/contributions.rst")
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args()
+    args = sr.record_args("build/contrib", "doc/records/contributions.rst", 2)
     config = sr.load_config(sr.CONFIG)
     out = Path(args.out)
 

@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -138,11 +137,7 @@ def write_record(path, command, config, config_path, results, kinds):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--record", default="doc/records/crossings.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/crossings", "doc/records/crossings.rst", 3)
 
     out = sr.ROOT / args.out
     config_path = out / "crossings.toml"

@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import sys
@@ -366,11 +365,7 @@ def plot_data(sweeps, kinds):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/immunity")
-    parser.add_argument("--record", default="doc/records/immunity.rst")
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args()
+    args = sr.record_args("build/immunity", "doc/records/immunity.rst", 2)
 
     runner = Runner(args.out)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

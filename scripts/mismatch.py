@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -54,11 +53,7 @@ def count_samples(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/mismatch")
-    parser.add_argument("--record", default="doc/records/mismatch.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/mismatch", "doc/records/mismatch.rst", 3)
 
     config = sr.load_config(sr.CONFIG)
     rows = {row["name"]: row for row in config["spec"]}

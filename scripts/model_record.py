@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -31,11 +30,7 @@ def at(freqs, values, frequency):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/model")
-    parser.add_argument("--record", default="doc/records/model.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/model", "doc/records/model.rst", 3)
 
     loads = ",".join(text for _, _, text in LOADS)
     figures, _ = sr.simulate(sr.CONFIG, ["model"], args.out, CORNER, at=f"iload={loads}", jobs=args.jobs,

@@ -1,4 +1,3 @@
-import argparse
 import re
 import shutil
 import sys
@@ -182,11 +181,7 @@ def write_record(path, commands, kinds, corners, loads, with_path, without):
 # RUNS
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/path_loop")
-    parser.add_argument("--record", default="doc/records/path_loop.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/path_loop", "doc/records/path_loop.rst", 3)
 
     config = sr.load_config(sr.CONFIG)
     rows = {row["name"]: row for row in config["spec"]}

@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -17,11 +16,7 @@ def read_wave(path):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/ringdown")
-    parser.add_argument("--record", default="doc/records/ringdown.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/ringdown", "doc/records/ringdown.rst", 3)
 
     corners = ",".join(CORNERS)
     figures, _ = sr.simulate(sr.CONFIG, ["ringdown"], args.out, corners, at=LOAD, jobs=args.jobs,

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import shutil
@@ -21,6 +22,15 @@ class RecordError(Exception):
 
 
 # CONFIGURATION
+
+def record_args(out, record, jobs):
+    """The options that every record script takes: its run folder, its record and the parallel runs."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--record", default=record)
+    parser.add_argument("--jobs", type=int, default=jobs)
+    return parser.parse_args()
+
 
 def load_config(path):
     """Read a configuration with its includes, as lists of tables merged in include order."""

@@ -1,4 +1,3 @@
-import argparse
 import csv
 import math
 import re
@@ -168,11 +167,7 @@ def record(results, kinds, commands, low, high):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/yield")
-    parser.add_argument("--record", default="doc/records/yield.rst")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = sr.record_args("build/yield", "doc/records/yield.rst", 3)
 
     config = sr.load_config(sr.CONFIG)
     row = next((item for item in config["spec"] if item["name"] == ROW), None)
