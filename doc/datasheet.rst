@@ -52,10 +52,11 @@ Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C),
 
 The following figures are records rather than rows. Each is on the extracted core.
 
-- Output noise at 10 mA, tt: 931 nV/rtHz at 1 kHz, 146 nV/rtHz at 100 kHz and 95.2 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
-- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 38.4 to 40.6 dB at 1.8 V, and phase margin at 0.1 mA 47.8 to 57.2 degrees with a sigma of 2.0 degrees (``make mismatch``, doc/records/mismatch.rst).
-- Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 36.3 dB or more and phase margin 48.5 degrees or more (``make crossings``, doc/records/crossings.rst).
-- The small-signal model agrees with the transistors within 0.7 dB at 1 MHz at 0.1, 1 and 10 mA, and within 3.9 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
+- Output noise at 10 mA, tt: 909 nV/rtHz at 1 kHz, 142 nV/rtHz at 100 kHz and 92.9 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
+- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 40.0 to 41.7 dB at 1.8 V, and phase margin at 0.1 mA 47.5 to 56.1 degrees with a sigma of 2.0 degrees (``make mismatch``, doc/records/mismatch.rst).
+- Untrimmed output over 300 mismatch samples at tt, ss_cold and ff_hot, 1.75 and 1.95 V: sigma 4.9 to 5.5 mV at 0.1 mA and 4.2 to 6.9 mV at 10 mA, mean plus and minus 3 sigma within 1.4788 to 1.5205 V, and none of 3600 values outside 1.475 to 1.525 V; mean plus and minus 4 sigma leaves that range only at ff_hot, 10 mA (``make yield``, doc/records/yield.rst).
+- Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 35.5 dB or more and phase margin 49.7 degrees or more (``make crossings``, doc/records/crossings.rst).
+- The small-signal model agrees with the transistors within 0.6 dB at 1 MHz at 0.1, 1 and 10 mA, and within 5.7 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
 - Supply immunity at tt, 1 mA, 1.85 V: a sine of 0.322 to 0.420 V at the supply pin moves the output's mean by 10 mV from 1 to 10 MHz, from 30 MHz up 0.5 V moves it by less than 10 mV, and 0.5 V moves it by less than 100 mV at every frequency from 1 MHz to 1 GHz (``make immunity``, doc/records/immunity.rst).
 
 Typical curves
@@ -102,14 +103,13 @@ Layout
 
 .. image:: ldo_core_layout.png
 
-The drawn core is 100.9 um by 116.2 um (11721 um2) with 114 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
+The drawn core, with the large-signal path, is 114.6 um by 152.6 um (18784 um2) with 172 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
 
 Open items
 ----------
 
-- The 100 ns load edges are not met: the output falls by up to 577 mV and rises by up to 391 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path now keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
-- The project's load-shift row (output change from 0.1 to 10 mA within 8 mV) is missed at the fast corners: -10.4 mV at ff_hot_rchigh and -8.6 mV at ff_hot. Six attempts are recorded in the design failures, and the row stays in the pending list.
-- The untrimmed spread at 0.1 mA (mean plus 3 sigma over 30 samples) reads 1.5264 V at tt, 1.95 V against the project's 1.522 V.
-- The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.5 dB.
+- The 100 ns load edges are not met: the output falls by up to 581 mV and rises by up to 385 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
+- The untrimmed sigma is 4.9 to 5.5 mV at 0.1 mA and up to 6.6 mV at 10 mA in the contribution record, against the plan's 4 mV, and the systematic output reaches +3.7 mV at ff_hot_rchigh, 0.1 mA, against its 3 mV. The project's spread and load-shift rows are met.
+- The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.4 dB.
 - The pair's drain voltage is checked on the schematic only, because probes inside the drawn core void a run.
 - The output voltage is untrimmed, and the macro is specified to 10 mA.
