@@ -122,10 +122,6 @@ def label_of(name):
     return next(group.label for group in contrib.GROUPS if group.name == name)
 
 
-def listing(items):
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
 # RECORD
 
 def supply_of(config, corner):
@@ -242,7 +238,7 @@ def write_record(args, cases, labels, devices, systematic, sampled, commands, ki
     for load, load_label, _ in LOADS:
         ranked = largest(cases.values(), load)
         names = [f"the {label_of(name)} ({share * 100:.0f} %)" for name, share in ranked]
-        paragraphs.append(f"At {load_label} the largest contributors are {listing(names)}, as mean shares of the "
+        paragraphs.append(f"At {load_label} the largest contributors are {sr.listing(names)}, as mean shares of the "
                           "output variance over the corners above.")
     worst_error = max(systematic, key=lambda key: max(abs(value) for value in systematic[key].values()))
     load, error = max(systematic[worst_error].items(), key=lambda item: abs(item[1]))

@@ -186,13 +186,8 @@ def reached(sweeps, threshold):
             if point["results"][threshold]["high"] is not None]
 
 
-def listing(words):
-    words = list(words)
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-
-
 def frequencies_text(freqs):
-    return listing(frequency_text(freq) for freq in freqs)
+    return sr.listing(frequency_text(freq) for freq in freqs)
 
 
 def ratio_text(result):
@@ -237,7 +232,7 @@ def findings(sweeps, check):
     if quiet:
         paragraphs.append(
             f"At {frequencies_text(point['freq'] for point in quiet)} even {TOP_V:g} V moves the mean by less than "
-            f"{first} mV ({listing(format(point['shifts'][TOP_V], '+.2f') for point in quiet)} mV).")
+            f"{first} mV ({sr.listing(format(point['shifts'][TOP_V], '+.2f') for point in quiet)} mV).")
         if first in crossed(check) and CHECK["freq"] in [point["freq"] for point in quiet]:
             paragraphs[-1] += f" At {frequency_text(CHECK['freq'])} that depends on the step, as the step check below shows."
     if not reached(sweeps, last):
@@ -250,7 +245,7 @@ def findings(sweeps, check):
         paragraphs.append(
             f"The row supply_immunity holds the mean within {first} mV under a {ROW_AMPLITUDE_V * 1e3:g} mV sine at "
             f"10 and 100 MHz. The amplitude needed for {first} mV is "
-            + listing(f"{ratio_text(point['results'][first])} the row's at {frequency_text(point['freq'])}"
+            + sr.listing(f"{ratio_text(point['results'][first])} the row's at {frequency_text(point['freq'])}"
                       for point in rows) + ".")
     return "".join(paragraph + "\n\n" for paragraph in paragraphs)
 

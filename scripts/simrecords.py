@@ -264,6 +264,12 @@ def commit_text():
     return commit + (" with local changes to " + ", ".join(changed) if changed else "")
 
 
+def listing(words):
+    """Words joined as in a sentence: a, b and c."""
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def rst_table(header, rows):
     """A grid-free simple table in reStructuredText."""
     cells = [[str(item) for item in header]] + [[str(item) for item in row] for row in rows]
