@@ -103,7 +103,7 @@ Layout
 
 .. image:: ldo_core_layout.png
 
-The drawn core, with the large-signal path, is 114.6 um by 152.6 um (18784 um2) with 172 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
+The drawn core, with the large-signal path, is 114.6 um by 152.6 um (17481 um2) with 172 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
 
 Open items
 ----------

@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 172 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 114.6 um wide and 152.6 um tall (18784 um2 by signoff's area figure). Before the path was drawn it was 100.9 by 116.2 um (11721 um2).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 172 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 114.6 um wide and 152.6 um tall (17481 um2 by signoff's area figure). Before the path was drawn it was 100.9 by 116.2 um (11721 um2).
 
 .. image:: ldo_core_layout.png
 
