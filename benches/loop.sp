@@ -9,8 +9,21 @@ rref ref0 vref 10k
 ven en0 0 {vdd}
 ren en0 en 1k
 
+* trim pins at code 16, the untrimmed divider
+.param code=16
+vtrim0 trimpin0 0 {vdd*(code-2*floor(code/2))}
+rtrim0 trimpin0 trim0 1k
+vtrim1 trimpin1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rtrim1 trimpin1 trim1 1k
+vtrim2 trimpin2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+rtrim2 trimpin2 trim2 1k
+vtrim3 trimpin3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rtrim3 trimpin3 trim3 1k
+vtrim4 trimpin4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rtrim4 trimpin4 trim4 1k
+
 * ldo_reg's halves and ldo_psrcap, with the gate net split at the probe
-xdrive vin 0 vref en vout gdrive x ldo_drive
+xdrive vin 0 vref en vout gdrive x trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccap vout vin x ldo_ccap
 vprobe gdrive gload dc 0 ac 1
 iprobe 0 gload dc 0 ac 0

@@ -16,7 +16,20 @@ vrefa refa 0 {vref}
 rrefa refa vrefa 10k
 vena enablea 0 {vdd}
 rena enablea ena 1k
-xa vina outa vrefa ena 0 ldo
+
+* trim pins at code 16, the untrimmed divider
+.param code=16
+vtrim0 trimpin0 0 {vdd*(code-2*floor(code/2))}
+rtrim0 trimpin0 trim0 1k
+vtrim1 trimpin1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rtrim1 trimpin1 trim1 1k
+vtrim2 trimpin2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+rtrim2 trimpin2 trim2 1k
+vtrim3 trimpin3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rtrim3 trimpin3 trim3 1k
+vtrim4 trimpin4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rtrim4 trimpin4 trim4 1k
+xa vina outa vrefa ena 0 trim0 trim1 trim2 trim3 trim4 ldo
 iloada outa 0 {iload}
 
 * CLOSED LOOP AT LIGHT LOAD
@@ -26,7 +39,7 @@ vrefl refl 0 {vref}
 rrefl refl vrefl 10k
 venl enablel 0 {vdd}
 renl enablel enl 1k
-xl vinl outl vrefl enl 0 ldo
+xl vinl outl vrefl enl 0 trim0 trim1 trim2 trim3 trim4 ldo
 iloadl outl 0 0.1m
 
 * GATE AGAINST VIN, OUTPUT HELD, CFF QUIET
@@ -39,7 +52,7 @@ veno enableo 0 {vdd}
 reno enableo eno 1k
 rquieto vino quieto 1meg
 cquieto quieto 0 1u
-xdriveo vino 0 vrefo eno outo gateo xo ldo_drive
+xdriveo vino 0 vrefo eno outo gateo xo trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccapo outo quieto xo ldo_ccap
 xouto vino 0 gateo outo ldo_output
 xpsro gateo vino ldo_psrcap
@@ -53,7 +66,7 @@ vreff reff 0 {vref}
 rreff reff vreff 10k
 venf enablef 0 {vdd}
 renf enablef enf 1k
-xdrivef vinf 0 vreff enf outf gatef xf ldo_drive
+xdrivef vinf 0 vreff enf outf gatef xf trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccapf outf vinf xf ldo_ccap
 xoutf vinf 0 gatef outf ldo_output
 xpsrf gatef vinf ldo_psrcap
@@ -68,7 +81,7 @@ vrefg refg 0 {vref}
 rrefg refg vrefg 10k
 veng enableg 0 {vdd}
 reng enableg eng 1k
-xdriveg ving 0 vrefg eng outg gateg xg ldo_drive
+xdriveg ving 0 vrefg eng outg gateg xg trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccapg outg ving xg ldo_ccap
 xoutg ving 0 gateg outg ldo_output
 xpsrg gateg ving ldo_psrcap
@@ -85,7 +98,7 @@ vrefm refm 0 {vref}
 rrefm refm vrefm 10k
 venm enablem 0 {vdd}
 renm enablem enm 1k
-xdrivem vinm 0 vrefm enm outm drivem xm ldo_drive
+xdrivem vinm 0 vrefm enm outm drivem xm trim0 trim1 trim2 trim3 trim4 ldo_drive
 vammm drivem gatem 0
 xccapm 0 vinm xm ldo_ccap
 xoutm vinm 0 gatem outm ldo_output
@@ -103,7 +116,7 @@ vrefx refx 0 {vref}
 rrefx refx vrefx 10k
 venx enablex 0 {vdd}
 renx enablex enx 1k
-xdrivex vinx 0 vrefx enx outx drivex xx ldo_drive
+xdrivex vinx 0 vrefx enx outx drivex xx trim0 trim1 trim2 trim3 trim4 ldo_drive
 vammx drivex gatex 0
 xccapx outx vinx xx ldo_ccap
 xoutx vinx 0 gatex outx ldo_output
@@ -121,7 +134,7 @@ vrefy refy 0 {vref}
 rrefy refy vrefy 10k
 veny enabley 0 {vdd}
 reny enabley eny 1k
-xdrivey viny 0 vrefy eny outy gatey xy ldo_drive
+xdrivey viny 0 vrefy eny outy gatey xy trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccapy outy viny xy ldo_ccap
 xouty viny 0 gatey outy ldo_output
 xpsry gatey viny ldo_psrcap
@@ -148,7 +161,7 @@ let pass_cgd = @m.xa.xreg.xout.xpass.xpass.msky130_fd_pr__pfet_01v8[cgd]
 let pass_id = @m.xa.xreg.xout.xpass.xpass.msky130_fd_pr__pfet_01v8[id]
 let vout_load = v(outa)
 let vout_light = v(outl)
-let fb_load = v(xa.xreg.xdrive.xcore.fb)
+let fb_load = v(xa.xreg.xdrive.fb)
 let vref_load = v(vrefa)
 let gate_load = v(xa.gate)
 print pass_gm pass_gds pass_cgs pass_cgd pass_id vout_load vout_light fb_load vref_load gate_load

@@ -12,8 +12,21 @@ vrefa refa 0 {vref}
 rrefa refa vrefa 10k
 vena enablea 0 {vdd}
 rena enablea ena 1k
+
+* trim pins at code 16, the untrimmed divider
+.param code=16
+vtrim0 trimpin0 0 {vdd*(code-2*floor(code/2))}
+rtrim0 trimpin0 trim0 1k
+vtrim1 trimpin1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rtrim1 trimpin1 trim1 1k
+vtrim2 trimpin2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+rtrim2 trimpin2 trim2 1k
+vtrim3 trimpin3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rtrim3 trimpin3 trim3 1k
+vtrim4 trimpin4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rtrim4 trimpin4 trim4 1k
 rsupa supa vina 0.5
-xdut vina outa vrefa ena 0 ldo
+xdut vina outa vrefa ena 0 trim0 trim1 trim2 trim3 trim4 ldo
 iloada outa 0 {iload}
 
 * without the gate capacitor
@@ -23,7 +36,7 @@ rrefb refb vrefb 10k
 venb enableb 0 {vdd}
 renb enableb enb 1k
 rsupb supb vinb 0.5
-xreg vinb outb vrefb enb 0 gateb ldo_reg
+xreg vinb outb vrefb enb 0 gateb trim0 trim1 trim2 trim3 trim4 ldo_reg
 iloadb outb 0 {iload}
 
 * without Cff's injection
@@ -37,7 +50,7 @@ renc enablec enc 1k
 rsupc supc vinc 0.5
 rquiet vinc quiet 1meg
 cquiet quiet 0 1u
-xdrivec vinc 0 vrefc enc outc gatec xc ldo_drive
+xdrivec vinc 0 vrefc enc outc gatec xc trim0 trim1 trim2 trim3 trim4 ldo_drive
 xccapc outc quiet xc ldo_ccap
 xoutc vinc 0 gatec outc ldo_output
 xpsrc gatec vinc ldo_psrcap

@@ -6,6 +6,7 @@
 .include ldo_core.sp
 .include ldo_ccap.sp
 .include ldo_senscap.sp
+.include ldo_fbcap.sp
 .include ldo_pass.sp
 .include ldo_bias.sp
 .include ldo_psrcap.sp

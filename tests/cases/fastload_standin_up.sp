@@ -1,5 +1,5 @@
 * stand-in ldo for the fastload bench, a burst and a second excursion after the 0.1 to 10 mA edge
-.subckt ldo VIN VOUT VREF EN VSS
+.subckt ldo VIN VOUT VREF EN VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 vgate GATE VSS 1
 xreg GATE VSS standin_reg
 vout VOUT VSS pwl(0 1.505 12u 1.505
