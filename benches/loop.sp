@@ -44,6 +44,11 @@ let tv = -(1 + ac1.v1)/ac1.v1
 let ti = -i2/(1 + i2)
 let loop_db = db((tv*ti - 1)/(tv + ti + 2))
 let loop_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
+* cph keeps the branch of the first point. At 10 mA the loop starts near 180 degrees, where a
+* small change puts it on +180 instead of -180 and the margin reads 360 too high.
+if loop_deg[0] > 0
+  let loop_deg = loop_deg - 360
+end
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 * a loop whose phase stays above -180 degrees up to 1 GHz has no gain margin to print

@@ -58,71 +58,72 @@ xs1 S1 S0 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
 
 * SWITCH TREE
 * Bit 0 picks between neighbouring taps, bit 4 drives FB. No divider current flows in a
-* switch. Minimum lvt devices: Cfb (ldo_fbcap) carries FB at high frequency, so the tree is
-* the slow path, and a larger switch only adds capacitance to the string. At ss_cold a
-* switch is about 47 kOhm; off, its gate sits 0.9 V below its source.
-xw0_0 S40 BITN0 T1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_1 S39 BIT0 T1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_2 S38 BITN0 T1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_3 S37 BIT0 T1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_4 S36 BITN0 T1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_5 S35 BIT0 T1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_6 S34 BITN0 T1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_7 S33 BIT0 T1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_8 S32 BITN0 T1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_9 S31 BIT0 T1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_10 S30 BITN0 T1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_11 S29 BIT0 T1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_12 S28 BITN0 T1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_13 S27 BIT0 T1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_14 S26 BITN0 T1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_15 S25 BIT0 T1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_16 S24 BITN0 T1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_17 S23 BIT0 T1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_18 S22 BITN0 T1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_19 S21 BIT0 T1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_20 S20 BITN0 T1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_21 S19 BIT0 T1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_22 S18 BITN0 T1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_23 S17 BIT0 T1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_24 S16 BITN0 T1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_25 S15 BIT0 T1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_26 S14 BITN0 T1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_27 S13 BIT0 T1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_28 S12 BITN0 T1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_29 S11 BIT0 T1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_30 S10 BITN0 T1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0_31 S9 BIT0 T1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_0 T1_0 BITN1 T2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_1 T1_1 BIT1 T2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_2 T1_2 BITN1 T2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_3 T1_3 BIT1 T2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_4 T1_4 BITN1 T2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_5 T1_5 BIT1 T2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_6 T1_6 BITN1 T2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_7 T1_7 BIT1 T2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_8 T1_8 BITN1 T2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_9 T1_9 BIT1 T2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_10 T1_10 BITN1 T2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_11 T1_11 BIT1 T2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_12 T1_12 BITN1 T2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_13 T1_13 BIT1 T2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_14 T1_14 BITN1 T2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1_15 T1_15 BIT1 T2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_0 T2_0 BITN2 T3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_1 T2_1 BIT2 T3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_2 T2_2 BITN2 T3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_3 T2_3 BIT2 T3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_4 T2_4 BITN2 T3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_5 T2_5 BIT2 T3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_6 T2_6 BITN2 T3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2_7 T2_7 BIT2 T3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3_0 T3_0 BITN3 T4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3_1 T3_1 BIT3 T4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3_2 T3_2 BITN3 T4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3_3 T3_3 BIT3 T4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4_0 T4_0 BITN4 FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4_1 T4_1 BIT4 FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* switch. With FB at 0.9 V an lvt switch is about 26 kOhm at ss_cold, so Cfb (ldo_fbcap)
+* carries FB at high frequency. W 0.75 sets how FB's lag splits between the two paths:
+* 0.42 um cost 1 to 2 degrees at 0.3 mA, ss_cold, and from 1.5 um the string's own
+* capacitance lagged FB past the pre-trim divider at tt and ff_hot.
+xw0_0 S40 BITN0 T1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_1 S39 BIT0 T1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_2 S38 BITN0 T1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_3 S37 BIT0 T1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_4 S36 BITN0 T1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_5 S35 BIT0 T1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_6 S34 BITN0 T1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_7 S33 BIT0 T1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_8 S32 BITN0 T1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_9 S31 BIT0 T1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_10 S30 BITN0 T1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_11 S29 BIT0 T1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_12 S28 BITN0 T1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_13 S27 BIT0 T1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_14 S26 BITN0 T1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_15 S25 BIT0 T1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_16 S24 BITN0 T1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_17 S23 BIT0 T1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_18 S22 BITN0 T1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_19 S21 BIT0 T1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_20 S20 BITN0 T1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_21 S19 BIT0 T1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_22 S18 BITN0 T1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_23 S17 BIT0 T1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_24 S16 BITN0 T1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_25 S15 BIT0 T1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_26 S14 BITN0 T1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_27 S13 BIT0 T1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_28 S12 BITN0 T1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_29 S11 BIT0 T1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_30 S10 BITN0 T1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw0_31 S9 BIT0 T1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_0 T1_0 BITN1 T2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_1 T1_1 BIT1 T2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_2 T1_2 BITN1 T2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_3 T1_3 BIT1 T2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_4 T1_4 BITN1 T2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_5 T1_5 BIT1 T2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_6 T1_6 BITN1 T2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_7 T1_7 BIT1 T2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_8 T1_8 BITN1 T2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_9 T1_9 BIT1 T2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_10 T1_10 BITN1 T2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_11 T1_11 BIT1 T2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_12 T1_12 BITN1 T2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_13 T1_13 BIT1 T2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_14 T1_14 BITN1 T2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw1_15 T1_15 BIT1 T2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_0 T2_0 BITN2 T3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_1 T2_1 BIT2 T3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_2 T2_2 BITN2 T3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_3 T2_3 BIT2 T3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_4 T2_4 BITN2 T3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_5 T2_5 BIT2 T3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_6 T2_6 BITN2 T3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw2_7 T2_7 BIT2 T3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw3_0 T3_0 BITN3 T4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw3_1 T3_1 BIT3 T4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw3_2 T3_2 BITN3 T4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw3_3 T3_3 BIT3 T4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw4_0 T4_0 BITN4 FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xw4_1 T4_1 BIT4 FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * CODE INVERTERS
 * on VIN, like EN; the pin sees one small gate

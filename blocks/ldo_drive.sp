@@ -2,7 +2,7 @@
 xcore VIN VSS VREF VOUT GATE NBIAS X SDN SUP FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_core
 xbias VIN VSS EN NBIAS GATE VOUT ldo_bias
 xsense VOUT SDN SUP ldo_senscap
-xfbcap VOUT FB ldo_fbcap
+xfbcap VOUT FB VSS ldo_fbcap
 
 * ESTIMATED WIRE LOADS
 cwnbias NBIAS VSS 0.05p

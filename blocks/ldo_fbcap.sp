@@ -1,7 +1,9 @@
-.subckt ldo_fbcap VOUT FB
-* Cfb across the upper divider, about 200 fF
-* With the trim tree between the tap and the pair, FB would lag VOUT by its own 18 kOhm against
-* the pair's gate. Cfb over the pair's 120 fF or so matches the 3/5 ratio, so FB follows VOUT
-* through the capacitors at high frequency and the tree only sets the low-frequency level.
-xcfb VOUT FB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.subckt ldo_fbcap VOUT FB VSS
+* FB's high-frequency path, Cfb and its series resistor
+* The trim tree puts about 130 kOhm (ss_cold) between the tap and FB, so FB is fed from VOUT
+* through Cfb, about 250 fF against the pair's gate. The 40 kOhm keeps this path's own pole near
+* 50 MHz: a flat path lifted the amplifier's gain near 25 MHz and cost 3 to 4 degrees at 0.3 and
+* 1 mA, and more resistance lags FB past the pre-trim divider at ss_cold.
+xrfb FB FBC VSS sky130_fd_pr__res_high_po w=0.69 l=86.5
+xcfb VOUT FBC sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 .ends ldo_fbcap

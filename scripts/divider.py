@@ -9,7 +9,7 @@ CENTRE = 16       # the untrimmed code
 BITS = 5
 STEP = "sky130_fd_pr__res_high_po w=8.5 l=0.5"
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=65"
-SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
+SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08"
 INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
 INV_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"
 
@@ -59,9 +59,10 @@ def netlist():
         "",
         "* SWITCH TREE",
         "* Bit 0 picks between neighbouring taps, bit 4 drives FB. No divider current flows in a",
-        "* switch. Minimum lvt devices: Cfb (ldo_fbcap) carries FB at high frequency, so the tree is",
-        "* the slow path, and a larger switch only adds capacitance to the string. At ss_cold a",
-        "* switch is about 47 kOhm; off, its gate sits 0.9 V below its source.",
+        "* switch. With FB at 0.9 V an lvt switch is about 26 kOhm at ss_cold, so Cfb (ldo_fbcap)",
+        "* carries FB at high frequency. W 0.75 sets how FB's lag splits between the two paths:",
+        "* 0.42 um cost 1 to 2 degrees at 0.3 mA, ss_cold, and from 1.5 um the string's own",
+        "* capacitance lagged FB past the pre-trim divider at tt and ff_hot.",
     ]
     for level in range(BITS):
         for index in range(CODES >> level):
