@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path immunity plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
+.PHONY: all signoff test divider tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path immunity plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -36,12 +36,12 @@ RUN_BOTH = status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1
 
-signoff: tools python-packages gds
+signoff: tools python-packages gds divider
 	$(RUN_BOTH); exit $$status
 
 # what CI runs: the tests of the measurement code, both sign-offs on the built core, then the
 # list of open items
-test: tools gds test-scripts
+test: tools gds divider test-scripts
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(CORE_CONFIG)
 	$(RUN_BOTH); \
@@ -69,6 +69,17 @@ $(VENV)/ready:
 	if [ -n "$$missing" ]; then echo "pip install$$missing into $(VENV)"; $(VENV)/bin/python -m pip install --quiet $$missing; fi
 	$(VENV)/bin/python -c '$(IMPORTS)'
 	touch $@
+
+# DIVIDER
+# The divider's netlist is typed out by a script. A copy built here is held to the committed
+# one by the sign-off, and an edit of the script retypes the committed netlist before a layout.
+divider: build/divider/ldo_divider.sp
+
+build/divider/ldo_divider.sp: scripts/divider.py
+	$(PYTHON) scripts/divider.py --out $@
+
+blocks/ldo_divider.sp: scripts/divider.py
+	$(PYTHON) scripts/divider.py
 
 # LAYOUT
 CORE_NETLISTS := blocks/ldo_core.sp blocks/ldo_erramp.sp blocks/ldo_comp.sp blocks/ldo_divider.sp blocks/ldo_slew.sp

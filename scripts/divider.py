@@ -88,16 +88,11 @@ def netlist():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="fail when the block differs from the script's output")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "blocks" / "ldo_divider.sp"))
     args = parser.parse_args(argv)
     text = netlist()
     out = Path(args.out)
-    if args.check:
-        if not out.exists() or out.read_text() != text:
-            print(f"{out} differs from scripts/divider.py's output; run python3 scripts/divider.py", file=sys.stderr)
-            return 1
-        return 0
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return 0
 
