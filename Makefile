@@ -27,7 +27,7 @@ endif
 override PYTHON_EXE := $(PYTHON)
 export PYTHON_EXE
 
-.PHONY: all signoff test divider tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path immunity plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
+.PHONY: all signoff test divider tools python-packages clean gds layout-png sweep crossings mismatch ringdown noise model-record yield contributions path-loop fastload-path immunity trim-record plots plot-psr plot-ringdown plot-model plot-immunity records-layouts test-scripts datasheet
 
 all: signoff
 
@@ -144,6 +144,10 @@ fastload-path: records-layouts
 	  { echo "fastload-path: the run wrote no path current"; exit 1; }
 
 # two points at a time whatever JOBS says, each a single ngspice process
+# after make signoff, whose run holds the trimmed and untrimmed spread
+trim-record: records-layouts
+	$(PYTHON) scripts/trim_record.py
+
 immunity: records-layouts
 	$(PYTHON) scripts/immunity.py --jobs 2
 	$(MAKE) --no-print-directory plot-immunity

@@ -15,6 +15,35 @@ def output_voltage(vref, r_top, r_bottom, offset, i_load=0.0, i_ref=0.0, g_loop=
     return (vref + offset) * (1 + r_top / r_bottom) - (i_load - i_ref) / g_loop
 
 
+# TRIM
+
+def res_high_po(w, l, sheet=317.4, head=345.8):
+    """One res_high_po bar at typical, R = Rhead/(W + 0.156) + Rsheet (L + 0.247)/W.
+
+    The head term is the pair of contact heads, the body's length grows by 0.247 um.
+    """
+    return head / (w + 0.156) + sheet * (l + 0.247) / w
+
+
+def trim_divider(code, unit, step, steps=40):
+    """Resistances above and below FB at a code: two units and code steps above, three units
+    and the remaining steps below, so code 16 of 40 keeps the ratio at 2/3."""
+    code = np.asarray(code)
+    return 2 * unit + code * step, 3 * unit + (steps - code) * step
+
+
+def trimmed_output(code, vref, offset, unit, step, steps=40):
+    """VOUT at a code, with the amplifier's offset held."""
+    r_top, r_bottom = trim_divider(code, unit, step, steps)
+    return output_voltage(vref, r_top, r_bottom, offset)
+
+
+def trim_step(code, vref, offset, unit, step, steps=40):
+    """Output step from code to code + 1, about VOUT step/Rbottom."""
+    return (trimmed_output(np.asarray(code) + 1, vref, offset, unit, step, steps)
+            - trimmed_output(code, vref, offset, unit, step, steps))
+
+
 # FITS
 
 def single_pole(freqs, response):

@@ -25,6 +25,41 @@ def parameters(**changes):
     return lm.Parameters(**values)
 
 
+# TRIM
+
+def test_res_high_po_head_and_body():
+    # 2 um square bar: 345.8/2.156 of heads and 317.4 x 2.247/2 of body
+    assert lm.res_high_po(2, 2) == pytest.approx(160.39 + 356.60, abs=0.01)
+    assert lm.res_high_po(2, 4) > lm.res_high_po(2, 2) > lm.res_high_po(4, 2)
+
+
+def test_code_16_keeps_the_untrimmed_ratio():
+    for step in (50.0, 68.0, 90.0):
+        assert lm.trimmed_output(16, 0.9, 0.0, 15e3, step) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_trim_ends_and_step():
+    unit, step = 15e3, 60.0
+    low = lm.trimmed_output(0, 0.9, 0.0, unit, step)
+    high = lm.trimmed_output(31, 0.9, 0.0, unit, step)
+    # code 0 has 40 steps below FB, code 31 has 9
+    assert low == pytest.approx(0.9 * (5 * unit + 40 * step) / (3 * unit + 40 * step))
+    assert high == pytest.approx(0.9 * (5 * unit + 40 * step) / (3 * unit + 9 * step))
+    assert low < 1.5 < high
+    steps = lm.trim_step(np.arange(31), 0.9, 0.0, unit, step)
+    # about 1.5 V x 60/45 kOhm, growing as Rbottom shrinks
+    assert steps[0] == pytest.approx(1.5 * step / (3 * unit + 24 * step), rel=0.1)
+    assert np.all(np.diff(steps) > 0)
+    assert lm.trim_step(5, 0.9, 0.0, unit, step) == pytest.approx(
+        lm.trimmed_output(6, 0.9, 0.0, unit, step) - lm.trimmed_output(5, 0.9, 0.0, unit, step))
+
+
+def test_trim_offset_moves_every_code():
+    shifted = lm.trimmed_output(np.arange(32), 0.9, 1e-3, 15e3, 60.0)
+    plain = lm.trimmed_output(np.arange(32), 0.9, 0.0, 15e3, 60.0)
+    assert np.all(shifted - plain > 1.6e-3)
+
+
 # OUTPUT VOLTAGE
 
 def test_output_voltage_divider_and_offset():

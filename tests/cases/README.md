@@ -4,3 +4,5 @@ The yield_* files are in the layout of signoff's spec/values.csv and of a dc sam
 The linestep, immunity and fastload stand-ins (`*_standin*.sp`) replace the ldo subcircuit under a copy of a bench deck in tests/test_benches.py, and drive the output with independent sources so that every figure has a known answer. standin_aborts.sp stops the run at `t_abort`, where a node loses its solution, and standin_missing_block.sp instantiates a block that does not exist. fastload_standin_path.sp gives the fastload stand-ins ldo_slew's pull-up and pull-down under their own instance names inside ldo_core, as level 1 devices with currents of 40 and 100 uA, and fastload_standin_nopath.sp gives them none, as the extracted core does.
 datasheet/fastload_wave.txt holds a few points of the fastload bench's three vectors about both edges, datasheet/fastload_path.txt the path's current at the same points, as the bench writes it with path=1, and datasheet/fastload_wave_old.txt the four vectors that the bench wrote while ldo_slew was schematic.
 The immunity_* logs are in the layout of `signoff sim`'s output for one point of the immunity bench. immunity_point.log is the output of a run at 1 MHz and 0.5 V. The failed, none, garbled and other_amp ones are the same with the run failed in ngspice, the shift left without a value, the shift given with a unit, or the amplitude changed to 0.25 V.
+- `trim_log.log`, `trim_log_short.log`, `trim_log_garbled.log`: a trim bench log with code 0's output and 31 steps rising by 10 uV a code, the same with a step missing, and with a number garbled (scripts/trim_record.py).
+- `trim_run/spec/values.csv`: a sign-off run's values with the trimmed and untrimmed rows, unequal across samples and corners.
