@@ -238,6 +238,29 @@ A bypass on the common gate's bias
 
 VCG has no capacitance of its own and sits behind about 70 kOhm, so it follows BAL and GATE through the overlap capacitance of the two common gates. A 2 pF capacitor from VCG to ground (ideal, in a copy) made the loop cross at 17 MHz with 20 degrees. That motion is part of the compensation, so the node must not be bypassed, and its extracted capacitance (43 fF) is worth 1 dB of the dip.
 
+Output trim
+-----------
+
+FB's lag from the string and the tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim had only the string and a tree of minimum lvt switches between the tap and the pair. FB then lagged VOUT like a pole at 12.8 MHz at tt, 1 mA, against 75.9 MHz for the divider before the trim, both on the schematic. The string adds its poly capacitance at the tap's 18 kOhm (about 90 fF with one W 8.5, L 0.5 bar a step, and 320 fF with three W 5.73, L 2.3 bars), and the string alone gave 41 MHz. Each switch passes 0.9 V with at most 0.85 V of gate drive, so an lvt switch is about 20 kOhm um at ss_cold with its body on VSS, and five of them sit in series with the pair's gate. FB is now also fed from VOUT through Cfb in ldo_fbcap, and the steps are single short bars.
+
+A flat Cfb
+~~~~~~~~~~
+
+With 200 fF alone from VOUT to FB, FB followed VOUT within 1 degree at 5 MHz, but the margin at ss_cold fell from 47.3 to 43.3 degrees at 1 mA and to 44.7 degrees at 0.3 mA. At those loads the loop crosses at 10 to 30 MHz, where the divider before the trim already lagged by 15 to 25 degrees, and a flat FB lifted the amplifier's path there against the Cc path. A resistor in series with Cfb gives that path a pole of its own. With 250 fF and 0.42 um switches, 20, 26 and 30 kOhm gave 46.1, 46.9 and 47.4 degrees at ss_cold, 1 mA, and more resistance lags FB further at ss_cold and ff_hot_rchigh, where the resistors are high (FB's pole fell to 57 MHz at ss_cold with 35 kOhm).
+
+Switch width
+~~~~~~~~~~~~
+
+The switches set how much of FB comes through the tree and how much through Cfb. With 0.42 um switches and 30 kOhm the stability at code 0 read 44.8 degrees at ss_cold, 0.3 mA. With 1.5 um switches that load had 47.7 degrees, but the tap path, with the string's capacitance, took over at the fast corners and FB's pole fell to 47, 51 and 39 MHz at tt, ff_hot and ff_hot_rchigh, below the divider before the trim. The switches are 0.75 um with 40 kOhm: on the schematic FB's pole is 72.6 to 86.5, 57.2 to 65.6, 78.7 to 88.9 and 54.4 to 58.5 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, and the margin at code 0 is at least 46.1 degrees (ss_cold, 0.3 mA).
+
+Loop phase on the wrong branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold, 10 mA the loop's phase at 1 kHz sits near 180 degrees, from the right-half-plane pole of design review R1. Cfb moved it from -179.4 to +179.8 degrees, cph kept that branch over the whole sweep, and pm_deg read 416 degrees. The loop bench now moves a first point above zero down by 360 degrees, and the margin reads 56.3 degrees.
+
 Benches and the model
 ---------------------
 

@@ -4,6 +4,19 @@ cosrail-ldo is a capacitor-less low-dropout regulator for SKY130. It is a hard m
 
 The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (ldo_core: the error amplifier, the compensator, the divider and the large-signal path) is drawn by a klayout.db script, and every bench of the regulator runs on its extracted netlist. The capacitors, the pass device and the bias stay schematic.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.75 to 1.95 V, the microcontroller's 1.8 V rail |
+| VSS | supply | ground |
+| VOUT | output | 1.5 V at 0.1 to 10 mA, 20 pF on chip |
+| VREF | input | 0.9 V reference from outside the macro |
+| EN | input | 1.8 V CMOS, high to regulate, low for power-down with VOUT pulled low |
+| TRIM4 to TRIM0 | input | 1.8 V CMOS, static, the trim code with TRIM4 as its MSB. Code 16 (TRIM4 high) is the untrimmed output, and each code moves VOUT by about 2.2 mV, from about -34 mV at code 0 to +33 mV at code 31 |
+
+The trim code is held outside the macro, in the microcontroller's always-on register, whose reset value is 16. Each TRIM pin drives one inverter on VIN, and the benches drive every pin through 1 kOhm with 10 ns edges.
+
 ## Block diagram
 
 ```
@@ -14,7 +27,9 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
         │      VREF ── INN                 │ X               │
         │NBIAS ────┘              ldo_ccap: Cc from VOUT,    │
         │   │                     Cff from VIN into X        │
-        │   │                   ldo_divider: VOUT to FB ─────┤
+        │   │       ldo_divider: VOUT to FB through the trim ┤
+        │   │       string and tree, TRIM4..0 ── inverters   │
+        │   │       ldo_fbcap: Cfb from VOUT to FB ──────────┤
         │   └── ldo_slew: pull-down and pull-up on GATE      │
         │         SDN, SUP ── ldo_senscap ───────────────────┘
         └─ start-up, gate pull-up and VOUT pull-down, released by EN
@@ -22,17 +37,18 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
 
 | Block | Ports | Content |
 |---|---|---|
-| ldo | VIN VOUT VREF EN VSS | ldo_reg and ldo_psrcap, the macro |
-| ldo_reg | VIN VOUT VREF EN VSS GATE | ldo_drive, ldo_ccap and ldo_output, split at GATE |
-| ldo_drive | VIN VSS VREF EN VOUT GATE X | ldo_core, ldo_senscap, ldo_bias, wire loads of NBIAS, X, SDN and SUP |
+| ldo | VIN VOUT VREF EN VSS TRIM0..TRIM4 | ldo_reg and ldo_psrcap, the macro |
+| ldo_reg | VIN VOUT VREF EN VSS GATE TRIM0..TRIM4 | ldo_drive, ldo_ccap and ldo_output, split at GATE |
+| ldo_drive | VIN VSS VREF EN VOUT GATE X TRIM0..TRIM4 | ldo_core, ldo_senscap, ldo_fbcap, ldo_bias, wire loads of NBIAS, X, SDN, SUP and FB |
 | ldo_output | VIN VSS GATE VOUT | ldo_pass, ldo_cout, wire loads of GATE and VOUT |
-| ldo_core | VIN VSS VREF VOUT GATE NBIAS X SDN SUP | ldo_erramp, ldo_comp, ldo_divider, ldo_slew (drawn) |
+| ldo_core | VIN VSS VREF VOUT GATE NBIAS X SDN SUP FB TRIM0..TRIM4 | ldo_erramp, ldo_comp, ldo_divider, ldo_slew (drawn) |
 | ldo_erramp | VIN VSS INP INN OUT NBIAS BAL TRK | nfet_01v8_lvt pair with RCM-set gain and load-tracking tails, pfet_01v8_lvt second stage into a self-biased lvt-cascode mirror, its BAL half behind two parallel cascodes that hold its Vsd at the GATE half's |
 | ldo_comp | VIN VSS X INJ NBIAS BAL TRK | common gate from X into GATE and its copy into BAL, 1/500 replica of the pass, 16 sink units and 13 PMOS source units a side |
 | ldo_slew | VIN VSS VOUT GATE NBIAS SDN SUP | large-signal path at the gate: a common gate on SDN and a diode on SUP, both referred to VSS, each dead-zoned against twice its bias; the pull-down is split between GATE and VIN by a pair steered from a 1/200 replica of the pass, and the pull-up is fed by a 1/200 replica; off when NBIAS falls |
 | ldo_senscap | VOUT SDN SUP | the two 0.4 pF sense capacitors of ldo_slew, cap_mim_m3_1 |
 | ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
-| ldo_divider | TOP FB VSS | five equal res_high_po units, two over three |
+| ldo_divider | VIN TOP FB VSS TRIM0..TRIM4 | five equal res_high_po units, two over three, with a string of 40 equal steps between them, a tree of 62 lvt switches that takes FB from one of 32 taps, and the code's inverters; typed out by `scripts/divider.py` |
+| ldo_fbcap | VOUT FB VSS | Cfb (250 fF, cap_mim_m3_1) in series with 40 kOhm of res_high_po, FB's high-frequency path |
 | ldo_pass | VIN GATE VOUT | pfet_01v8, 200 fingers of 20 um by 0.25 um |
 | ldo_bias | VIN VSS EN NBIAS GATE VOUT | beta multiplier, start-up, EN buffers, gate pull-up, VOUT pull-down |
 | ldo_psrcap | GATE VIN | 2.5 pF cap_mim_m3_1 |
@@ -115,6 +131,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
 | `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a step of a fifth of iload that stays inside 0.1 to 10 mA (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA at the rows' loads) and back, 1 mA by default |
 | `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, the gate step from Cff in the model and the transistors (cff_gate_model, cff_gate_transistor), vout_model_v and vout_transistor_v at 0.1 mA |
+| `benches/trim.sp` | the output at each code from 0 to 31 at 1 mA (vout_code0_v, vout_code16_v, vout_code31_v), step_mv between neighbouring codes, monotonic, glitch_mv, the largest excursion within 1 us of a code change, and fb_lag_deg and fb_pole_mhz, FB's lag behind VOUT at 5 MHz and the single pole that lags as much, at codes 0, 16 and 31 |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
 ## Records
@@ -134,6 +151,7 @@ The longer runs are make targets outside CI. Each writes a generated record into
 | `make immunity` | `immunity.rst`, `doc/datasheet/immunity.png` | immunity at tt, 1 mA, 1.85 V, from 1 MHz to 1 GHz: the sine amplitude that moves the output's mean by 10 and by 100 mV, by bisection from 0 to 0.5 V, two points at a time |
 | `make path-loop` | `path_loop.rst` | loop at 0.1, 0.3, 1, 3 and 10 mA at every corner on the schematic, of the design and of a copy in `build/path_loop` without xslew in ldo_core and without xsense and the wire loads of SDN and SUP in ldo_drive: both margins and the margin that the path costs, against the 1 degree budget |
 | `make fastload-path` | `build/fastload_path` for the datasheet plot | fastload at tt on the schematic with `path=1` |
+| `make trim-record` | `trim.rst` | trim at tt: the output and the step at each code against the model, and from the last sign-off run in `build/signoff/ldo` the trimmed and untrimmed spread and the codes found at each corner |
 | `make datasheet` | `doc/datasheet/characteristics.rst` and the datasheet's PNGs | nothing: drawn from the last sign-off run in `build/signoff/ldo`, from `build/fastload_path` and from `build/noise/noise.json` |
 
 The plots run on the same Python as every other step. Once a block has a `layout` key in `signoff/ldo.toml`, the targets build the GDS first with `make gds`. `make test-scripts` runs the short tests of the model, the model bench, the record scripts and the datasheet generator with pytest (tests/, inputs in tests/cases/), and `make test` runs them first. The measures of the fastload, linestep and immunity decks are tested in plain ngspice on stand-ins for the ldo subcircuit that make known outputs.
