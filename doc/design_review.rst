@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5), of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3), and of the review of that path's waveforms and its supply immunity (U1 to U6, V1 to V7), which led to the present path, and of a review of the present path by a reviewer who read only the specification, the plan and its netlists and ran copies of the benches (P1 to P4). The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 5 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
+The plan was reviewed before any design work, against the specification, by reading and hand arithmetic. A second review of the plan added three cases (S1 to S3), and a review of the first cut added four (R14 to R17). Two cases found while the model was built (M1 and M2) follow, then the findings of the review of the large-signal revision (T1, T2, T4, T5), of a review of the built path by a reviewer who read only the specification, the plan and the netlists (F1 to F3), and of the review of that path's waveforms and its supply immunity (U1 to U6, V1 to V7), which led to the present path, and of a review of the present path by a reviewer who read only the specification, the plan and its netlists and ran copies of the benches (P1 to P4). Cases Q1 to Q5 were found while the trim was built, by single bench runs on the schematic. The table keeps each finding, its severity, what we changed, and the run that covers it. Unless a run is named otherwise, the figures come from the sign-off run ``signoff run -j 5 signoff/ldo.toml`` of the commit that last changed this table, with ldo_core extracted from its layout and every other block on the schematic. That run's table and each bench's printout are in ``build/signoff/ldo/spec/``. The corners are tt, ss_cold, ff_hot and ff_hot_rchigh, the crossing that the sign-off keeps.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,28 @@ The plan was reviewed before any design work, against the specification, by read
      - minor
      - As P1 and V1.
      - ``make path-loop``: up to 2.37 degrees (ff_hot_rchigh, 1 mA), in the pending list; stability row met at 48.2 degrees.
+   * - Q1
+     - Every corner, trim in place. The plan's FB pole (about 88 MHz from 18 kOhm and 0.1 pF) left out the string's poly capacitance at the tap and five lvt switches in series at 0.9 V, about 20 kOhm um each at ss_cold. With the string and tree alone FB's pole was 12.8 MHz at tt, 1 mA.
+     - blocker for the trim
+     - Cfb (250 fF) with 40 kOhm in series from VOUT to FB (ldo_fbcap), switches of 0.75 um, one short bar a step (design failures, section Output trim).
+     - trim bench at codes 0, 16 and 31: fb_pole rows. stability and stability_trim rows (codes 0 and 31).
+   * - Q2
+     - Every corner. The divider before the trim, read the same way (FB's lag at 5 MHz, 1 mA, on its extracted core, commit 5ef992e), gives a pole of 55.8, 48.5, 65.2 and 47.3 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, not 88 MHz.
+     - minor
+     - One fb_pole row for each corner, each held to that corner's figure.
+     - fb_pole_tt, fb_pole_ss_cold, fb_pole_ff_hot and fb_pole_ff_hot_rchigh rows.
+   * - Q3
+     - Code 16. A string of 32 steps with 15 below code 16's tap cannot hold the 3/5 ratio, which needs 0.6 of the string below that tap, and the nearest tap misses it by 0.2 to 0.8 of a step (0.4 to 1.6 mV).
+     - serious
+     - 40 steps, code k tapping 40 - k steps above the lower units, so 24 of 40 sit below code 16. The nine steps under code 31 carry no tap.
+     - trim bench: vout_code16_v against the untrimmed rows; the model's ratio at code 16 is exactly 2/3 (tests of the model).
+   * - Q4
+     - ff_hot and ff_hot_rchigh, code 0, and tt and ss_cold, code 31. With 2 mV steps the range is -31.5 to +30.6 mV, and the systematic offset (+3.7 mV at ff_hot_rchigh, -1.9 mV at ss_cold) leaves code 0 near 1.4722 V and code 31 near 1.5267 V.
+     - serious
+     - Steps of about 2.2 mV (one W 8.5, L 0.5 bar).
+     - trim_range_low and trim_range_high rows, trim_step row (1 to 3 mV).
+   * - Q5
+     - Supply rejection. The on switches' gates sit at VIN, so their channel capacitance couples VIN into FB. On the schematic it moved the rejection at 1 MHz, 10 mA by +17.9 dB at tt and -2.7 dB at ss_cold, 1.8 V (58.6 against 40.7 dB, and 43.4 against 46.1 dB), and with the inverters on a quiet supply in a copy tt read 42.7 dB. The model has no such path, and its error grew from 0.07 to 2.3 dB at tt.
+     - minor
+     - None. The worst corner gained (ff_hot, 1.8 V: 39.7 against 35.2 dB), and the model row still holds.
+     - psr_1m and model_psr rows.
