@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ALL_BLOCKS = ROOT / "blocks" / "ldo_all.sp"
 TOP_CELL = "ldo"
-TOP_PINS = ["VIN", "VOUT", "VREF", "EN", "VSS"]
+TOP_PINS = ["VIN", "VOUT", "VREF", "EN", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 
 GATE_STEP = 1e-3  # V added to the gates of one side
 RESISTOR_STEP = 1e-3  # share of one side's value added in series
@@ -64,7 +64,8 @@ GROUPS = [
     Group("cg", "common gate and its copy", "ldo_comp", "xmcg", "xmcgb"),
     Group("psource", "PMOS sources", "ldo_comp", r"xmpa\d+", r"xmpb\d+"),
     Group("pcascode", "PMOS source cascodes", "ldo_comp", "xmca", "xmcb"),
-    Group("divider", "divider ratio", "ldo_divider", ("TOP", "FB"), ("FB", "VSS")),
+    # the units above and below the trim string; its steps are small and far better matched
+    Group("divider", "divider ratio", "ldo_divider", ("TOP", "S40"), ("S0", "VSS")),
 ]
 
 
@@ -251,9 +252,10 @@ def pick(subckt, spec):
     devices = instances(subckt)
     if isinstance(spec, tuple):
         start, end = spec
-        for port in spec:
-            if port not in subckt.ports:
-                raise BenchError(f"{subckt.name} has no port {port}")
+        nodes = {node for device in devices for node in device.nodes}
+        for node in spec:
+            if node not in subckt.ports and node not in nodes:
+                raise BenchError(f"{subckt.name} has no node {node}")
         side = side_of(chain(devices, start, end, set(subckt.ports)), f"{subckt.name} {start} to {end}")
         side.ends = (start, end)
         return side
@@ -359,7 +361,8 @@ def write_decks(folder, header, netlist_text, groups=GROUPS):
     pins = every[TOP_CELL].ports
     if sorted(pin.upper() for pin in pins) != sorted(TOP_PINS):
         raise BenchError(f"{TOP_CELL} has pins {' '.join(pins)}, {' '.join(TOP_PINS)} expected")
-    connect = {"VIN": "vin", "VOUT": "vout", "VREF": "vref", "EN": "en", "VSS": "0"}
+    connect = {"VIN": "vin", "VOUT": "vout", "VREF": "vref", "EN": "en", "VSS": "0",
+               **{f"TRIM{bit}": f"trim{bit}" for bit in range(5)}}
     blocks = {name: [subckt.header, *subckt.lines, f".ends {name}"] for name, subckt in every.items()}
 
     decks, steps, units = {}, {}, {}
@@ -388,6 +391,10 @@ def write_decks(folder, header, netlist_text, groups=GROUPS):
             "rref ref0 vref 10k",
             "ven en0 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})",
             "ren en0 en 1k",
+            # code 16, the untrimmed divider
+            "vtrim trimhigh 0 {vdd}",
+            "rtrim4 trimhigh trim4 1k",
+            *[f"rtrim{bit} trim{bit} 0 1k" for bit in range(4)],
             f"xdut {' '.join(connect[pin.upper()] for pin in pins)} {TOP_CELL}",
             f"ilight vout 0 dc {LIGHT_LOAD:g} pwl(0 0 1.01u 0 1.02u {LIGHT_LOAD:g})",
             f"istep vout 0 dc 0 pwl(0 0 12u 0 13u {FULL_LOAD - LIGHT_LOAD:g})",

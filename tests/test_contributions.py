@@ -91,9 +91,9 @@ def test_gate_step_on_one_side_only():
 def test_series_step_at_the_chain_end():
     side = sides_of()["divider"][1]
     lines = bench.perturb(block("ldo_divider"), side, 45.0)
-    assert "rcontrib FB contrib_series 45" in lines
+    assert "rcontrib S0 contrib_series 45" in lines
     assert any(line.startswith("xr3 contrib_series N3 ") for line in lines)
-    assert any(line.startswith("xr2 N1 FB ") for line in lines)
+    assert any(line.startswith("xr2 N1 S40 ") for line in lines)
 
 
 # FIGURES

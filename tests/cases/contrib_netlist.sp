@@ -41,10 +41,13 @@ xmpb2 SB PT VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xmcb BAL VCP SB VIN sky130_fd_pr__pfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.6 ps=104.6
 .ends ldo_comp
 
-.subckt ldo_divider TOP FB VSS
+.subckt ldo_divider VIN TOP FB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xr1 TOP N1 VSS sky130_fd_pr__res_high_po w=1.41 l=65
-xr2 N1 FB VSS sky130_fd_pr__res_high_po w=1.41 l=65
-xr3 FB N3 VSS sky130_fd_pr__res_high_po w=1.41 l=65
+xr2 N1 S40 VSS sky130_fd_pr__res_high_po w=1.41 l=65
+xs40 S40 S1 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
+xs1 S1 S0 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
+xr3 S0 N3 VSS sky130_fd_pr__res_high_po w=1.41 l=65
 xr4 N3 N4 VSS sky130_fd_pr__res_high_po w=1.41 l=65
 xr5 N4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=65
+xw4_0 S1 TRIM4 FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 .ends ldo_divider
