@@ -115,6 +115,7 @@ On a fresh machine with the kit and `signoff`, `make` and `make test` do the who
 | `benches/startup.sp` | vout_v after a 100 us supply ramp, nbias_v |
 | `benches/ringdown.sp` | dev_up_mv, ring_up_mhz, ratio_up, settle_up_ns and the same for the step down, for a step of a fifth of iload that stays inside 0.1 to 10 mA (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA at the rows' loads) and back, 1 mA by default |
 | `benches/model.py` | the model bench: psr_model_db, psr_transistor_db, psr_error_db, the fitted parameters, the gate step from Cff in the model and the transistors (cff_gate_model, cff_gate_transistor), vout_model_v and vout_transistor_v at 0.1 mA |
+| `benches/trimsearch.py` | the trim bench, on each mismatch sample: trim_code, the code whose mean output at 0.1 and 10 mA lies nearest 1.5 V at 27 C and 1.8 V, found by operating points that are checked against a settled transient, then vout_trimmed_v at that code at 0.1 and 10 mA, 1.75 and 1.95 V and the corner's temperature, each also under its own name, and the untrimmed output of both of its decks, which must agree because they carry one draw |
 | `benches/noise.sp` | output noise density at 1 kHz, 10 kHz, 100 kHz and 1 MHz, integrated noise from 10 Hz to 100 kHz and to 10 MHz at 10 mA, the share of the bench's VREF resistor, res_noise_ratio of one poly resistor against its thermal noise (records only) |
 
 ## Records

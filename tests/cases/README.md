@@ -4,3 +4,4 @@ The yield_* files are in the layout of signoff's spec/values.csv and of a dc sam
 The linestep, immunity and fastload stand-ins (`*_standin*.sp`) replace the ldo subcircuit under a copy of a bench deck in tests/test_benches.py, and drive the output with independent sources so that every figure has a known answer. standin_aborts.sp stops the run at `t_abort`, where a node loses its solution, and standin_missing_block.sp instantiates a block that does not exist. fastload_standin_path.sp gives the fastload stand-ins ldo_slew's pull-up and pull-down under their own instance names inside ldo_core, as level 1 devices with currents of 40 and 100 uA, and fastload_standin_nopath.sp gives them none, as the extracted core does.
 datasheet/fastload_wave.txt holds a few points of the fastload bench's three vectors about both edges, datasheet/fastload_path.txt the path's current at the same points, as the bench writes it with path=1, and datasheet/fastload_wave_old.txt the four vectors that the bench wrote while ldo_slew was schematic.
 The immunity_* logs are in the layout of `signoff sim`'s output for one point of the immunity bench. immunity_point.log is the output of a run at 1 MHz and 0.5 V. The failed, none, garbled and other_amp ones are the same with the run failed in ngspice, the shift left without a value, the shift given with a unit, or the amplitude changed to 0.25 V.
+The trimsearch_* logs are in the layout of the trimsearch bench's ngspice output at tt. trimsearch_op.log is one code's operating points from a search session, and trimsearch_measure.log the window averages of a measurement deck. The garbled, missing and transient ones are trimsearch_op.log with a value broken, a value removed, or the operating point fallen back to a transient one that leaves the regulator off. The moving and nan ones are trimsearch_measure.log with the halves of a window 50 uV apart or a value that is not a number. trimsearch_standin.sp replaces the ldo subcircuit with sources that make a known code and known trimmed outputs.
