@@ -91,8 +91,8 @@ def read_values(run, row):
 
 
 def read_codes(run, corner):
-    """The code found on each sample, from the trimsearch logs of a sign-off run."""
-    logs = sorted((Path(run) / "spec" / "trimsearch").glob(f"{corner}*sample*/run.log"))
+    """The code found on each sample, from the trimsearch command logs of a sign-off run."""
+    logs = sorted((Path(run) / "spec" / "trimsearch").glob(f"{corner}_sample_*/command.log"))
     if not logs:
         raise sr.RecordError(f"{run} has no trimsearch logs at {corner}")
     codes = []
