@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider and the large-signal path ldo_slew, 172 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP. The core is about 114.6 um wide and 152.6 um tall (17481 um2 by signoff's area figure). Before the path was drawn it was 100.9 by 116.2 um (11721 um2).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider with its trim and the large-signal path ldo_slew, 294 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP, and Cfb stays in ldo_fbcap and reaches it at FB. The core is about 121.3 um wide and 176.8 um tall (21448 um2 by signoff's area figure). Before the trim was drawn it was 114.6 by 152.6 um (17481 um2), and before the path was drawn 100.9 by 116.2 um (11721 um2).
 
 .. image:: ldo_core_layout.png
 
@@ -14,10 +14,12 @@ How it is drawn
 
 - MOS devices are drawn as diffusion islands in rows. The gate fingers of an island are joined by a poly bar above the diffusion and contacted at its left end. Every source and drain strip carries a full column of contacts.
 - Unit devices of one size and gate net can share one island, a finger each. Neighbours then share a source or drain strip, and the script orients each unit so that the shared strip carries a net of both.
+- Two devices of one size with different gates can share one island of two fingers on their common strip. The left finger is contacted at the left end as usual, and the right finger's gate bar turns right to a contact of its own.
 - Each MOS row has a tap strip above its gate bars, a p-tap for NMOS rows and an n-tap inside the well for PMOS rows, tied to VSS or VIN at both ends. nfet bodies are thus on VSS and pfet bodies on VIN.
 - res_high_po units are horizontal bars with the kit's end structure, taken from the Magic device generator: two 0.19 um by 2 um contacts per end on a 1.41 um bar (one on a 0.69 um bar), NPC, PSDM and RPM around the bar, and the poly-resistor marker over exactly l, so Magic extracts the netlist's length.
+- Resistors in series can form one bar, a chain whose neighbouring steps share a head. A shared head is 2.16 um of poly between two markers, with the 2 um contacts 80 nm from each marker, so that the contacts of neighbouring heads keep the 0.51 um of licon.2c. A head carries a pin only where its net leaves the chain.
 - All bars of a resistor row share one RPM height. Bars of 0.69 um and 1.41 um can then sit in one row, and the filled gap between their RPM boxes is never narrower than the RPM width rule.
-- Above every row lies a routing channel. Each terminal rises in metal1 to a metal2 track of its net, and a net that appears in several channels is joined by a metal3 column. Tracks are packed per channel, and a track spans only the terminals it serves.
+- Above every row lies a routing channel. Each terminal rises in metal1 to a metal2 track of its net, and a net that appears in several channels is joined by a metal3 column. Tracks are packed per channel, and a track spans only the terminals it serves. The switch tree's sources and drains are the exception: they drop into the channel below their row (section Trim).
 - Implant, well, LVTN, NPC and RPM gaps narrower than their spacing rule are filled.
 
 Wide devices are split into fingers in one diffusion or into separate islands, and long resistors into series bars:
@@ -62,6 +64,10 @@ filter                          xrrf.4 beside xrrf.5
 divider (7 rows)                dummy, xr3, xr1, xr4, xr2, xr5, dummy (A B A B A), with the RCM
                                 column beside them: dummy, xrcma.1, xrcmb.1, xrcmb.2, xrcma.2,
                                 dummy (A B B A), and xrsb beside the upper divider dummy
+trim string                     dummy step, the chain xs40 to xs1 (S40 at the left, S0 at the
+                                right), dummy step
+switch tree                     the 31 pairs of xw switches in order, root pair xw4_0 with
+                                xw4_1 in the middle
 pair, lower                     the mirror's strings of two, xm4a1-2, xm4b1-2, xm4b3-4, xm4a3-4
                                 (A B B A), dummy, xm1b3, xm1a3, xm1a4, xm1b4, dummy (BAAB), xm0,
                                 xm0r, xm0t, xmtd
@@ -79,10 +85,12 @@ second stage                    dummy, xm3a1 to xm3b3 interleaved ABAB, the load
                                 interleaved ABAB, dummy, the BAL-side cascodes xm6b and xm6c,
                                 and their bias stack xmr3, xmr1, xmr2
 path, PMOS                      xmsw, xms3, xmru, xmur, xmuo, xmpu, xmdd with xmdm, xmus with
-                                xmut1 and xmut2, xmb3 with xmb2, xcb1, xms1, xmo1, xmi4, xmi2
+                                xmut1 and xmut2, xmb3 with xmb2, xcb1, xms1, xmo1, xmi4, xmi2,
+                                then xip0 with xbp0 to xip4 with xbp4
 path, NMOS                      xmqa and xmqb halves ABBA, xms2, xms4, xmo2 with xmo3, xmpd,
                                 xmto, xmsd with xmtd1, xmtd2 and xmb1, xmcd, xmb4, xmb5, xcb2,
-                                xmud with xmum, xmi1, xmi3
+                                xmud with xmum, xmi1, xmi3, then xin0 with xbn0 to xin4 with
+                                xbn4
 ==============================  ==============================================================
 
 The input pair is a common-centroid array over its two rows. The divider units take the order A B A B A, where A is one of the lower three units (xr3, xr4, xr5) and B one of the upper two (xr1, xr2). The RCM resistors stand in a column of single bars beside the divider, in the order A B B A between two dummies. Every row of 1.41 um bars is then about as wide as the MOS rows, and the rows of 0.69 um bars carry the common-gate resistor and the filter side by side. The first-stage loads are strings of two units of the second stage's size, so they sit in the middle of that array, A B B A, and need no dummies of their own. The mirror's lower devices are strings of two as well, A B B A in the lower pair row. Each string is one island whose middle strip is the node between its units. MOS dummies have gate, source and drain on their rail, and dummy resistors have both ends on VSS, so LVS drops them.
@@ -91,7 +99,7 @@ The tracking units share diffusion. Two units on one drain strip belong to the s
 
 Each small diode sits next to the devices it biases: xmcgr by the common gates, xmrd between the two sink islands, xmpd between the two source islands, xmcd by the cascodes (both of ldo_comp), xmtd by xm0t, and xmp2 by xmp3. xmlim sits beside xmrep to keep RL short. With xmlim at the far end of the PMOS row, RL carried 10 fF more wiring and the margin at ss_cold, 0.3 mA, was 0.6 degrees lower (``signoff sim signoff/ldo.toml loop --corner ss_cold -j 3``). The tail devices share the lower pair row with the pair.
 
-X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row, the two PMOS rows and both rows of the path. In the extracted netlist GATE has 121.6 fF of wiring capacitance, of which 22.5 fF is to VIN, 9.4 fF to X, 9.5 fF to the path's QD and 11.0 fF to BAL, and X has 45.7 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). With the path drawn and before the BAL-side cascodes and the larger mirror were added, the same sums were 106.4 fF for GATE and 43.2 fF for X, and before the path was drawn 81.6 fF for GATE, 17.9 fF of it to VIN, and 43.1 fF for X. With one island per unit in two long rows, as the units were first drawn, they were 79.5 fF and 72.7 fF.
+X stays in the channel of the common-gate row and needs no metal3 column. GATE reaches the upper pair row (xm5a), the common-gate row, the two PMOS rows and both rows of the path. In the extracted netlist GATE has 122.2 fF of wiring capacitance, of which 22.5 fF is to VIN, 9.4 fF to X, 9.5 fF to the path's QD and 11.0 fF to BAL, and X has 46.7 fF (``signoff extract signoff/ldo_core.toml ldo_core``, the sum of the wiring capacitors on each net). Before the trim was drawn they were 121.6 fF and 45.7 fF. With the path drawn and before the BAL-side cascodes and the larger mirror were added, the same sums were 106.4 fF for GATE and 43.2 fF for X, and before the path was drawn 81.6 fF for GATE, 17.9 fF of it to VIN, and 43.1 fF for X. With one island per unit in two long rows, as the units were first drawn, they were 79.5 fF and 72.7 fF.
 
 Large-signal path
 -----------------
@@ -110,10 +118,40 @@ Matched devices share one diffusion where they have one size and one gate net, a
 
 The 20 um devices and the 40 um steering pair are drawn in 10 um fingers, which Magic extracts as separate 10 um devices. These stay in the kit's widest model bin, as do the pass's 20 um fingers that the replicas copy. xmto stays one 1 um finger, so the 1:20 pair keeps the bins of the schematic. The path's rows have no dummies. Outside the core, SDN and SUP keep their 20 fF wire loads in ldo_drive, and the extraction adds 8.2 fF on SDN and 13.3 fF on SUP.
 
+Trim
+----
+
+The string, the switch tree and the code inverters of ldo_divider take two new rows at the top of the divider's rows and the right ends of the path's two rows. The rows of the amplifier, the compensator and the path keep their devices and their order, and the rows from the input pair up move up by the height of the two new rows.
+
+- The string is one chain of forty steps on shared heads, S40 at the left end and S0 at the right, between two dummy steps 1 um away whose ends are both on VSS. At w 8.5 um and l 0.5 um a step takes 2.66 um of the bar, so the chain is 108.4 um long, and its row sets the core's width.
+- The switch tree stands in the row above the string, drawn in order. Each pair of switches shares the node that they feed on its middle strip, with BITN gating the left finger and BIT the right one, and stands between the two subtrees that feed it. A tree node then spans only its own subtree. The 31 pairs stand at the pitch of the chain, each centred on one of the 31 steps from xs40 to xs10, so every leaf pair stands on the step between its two taps, and each leaf's outer strip lies within 0.9 um of its tap. FB is the middle strip of the root pair, xw4_0 with xw4_1, one row below the input pair.
+- The inverters stand at the right ends of the path's rows, one pair of fingers a bit in each row (xip with xbp on VIN, xin with xbn on VSS). TRIM0 to TRIM4 are labelled there, at the top of the core.
+
+The tree and the inverters have no dummies. No divider current flows in a switch, and neither the switches nor the inverters are matched to anything.
+
+The tree's sources and drains are wired in the string's channel below the tree, together with the taps, and only its gates rise into the tree's own channel, where the ten code lines and VSS run. A tap is then one short metal2 track between its head and its switch, and no tap or tree node needs a column. In the string's channel the taps, the tree nodes and FB take the lowest tracks, and VSS follows after a spare track. The string's channel has 9 tracks and the tree's 11. The trim's own nets choose their metal3 columns after every other net, so that the other rows keep their columns, and each code line rises by its inverter. FB rises by the input pair, 27 um left of the root pair, so that its run lies in the string's channel and not beside the pair's other nets. S0 rises at the left edge of the core by xr3, so that its run of 114 um also lies in the string's channel. Its column first stood by the string's end, and S0's track in the divider's channel then ran beside D1A with 4.6 fF between them.
+
+Wiring capacitance of the trim's nets, the sum of the extracted wiring capacitors on each net (``signoff extract signoff/ldo_core.toml ldo_core``):
+
+======================  ==========  ==================  ==========================
+Nets                    Wiring      To the code lines   Largest
+======================  ==========  ==================  ==========================
+FB                      28.7 fF     0.52 fF
+30 tree nodes           90.9 fF     0.75 fF             T4_0, 7.2 fF
+32 tapped string nodes  161.0 fF    0.63 fF             S40, 17.9 fF
+S0                      23.9 fF     0.01 fF
+======================  ==========  ==================  ==========================
+
+No tap, tree node or FB couples to VOUT or VIN by more than 0.2 fF. FB's figure includes its run to the input pair's gates, where it keeps the 6.0 fF to TAIL, 1.7 fF to VREF and 1.5 fF to GATE that it had before the trim was drawn. Before the trim FB carried 33.4 fF, with the divider's tap on it. Most of a tap's figure is its head, and S40 runs 61 um in the divider's channel to xr2, beside N1 (6.3 fF). FB's 0.52 fF to the code lines is where its column crosses six of them in the tree's channel.
+
+The code lines matter because half of them sit at VIN in any code, so a code line beside a tree node or FB carries the supply into the feedback. In a first placement the tree's sources and drains rose into the tree's channel, beside the code lines and under their gate contacts, the code lines coupled 29 fF into the taps, the tree nodes and FB, and psr_1m at tt, 1.8 V, read 42.13 dB (``signoff sim signoff/ldo.toml psr --corner tt -j 2``). Moving those capacitors to VSS in the extracted netlist gave 47.43 dB. This what-if ran in a scratch copy of the project, whose ldo_core cell took the edited netlist through its ``extracted`` key. The present routing gives 47.46 dB, and moving its remaining 1.9 fF to VSS in the same way gives 48.13 dB. An earlier placement also stood the tree at the chain's left end instead of on its steps, and its leaves lay up to 5.3 um from their taps rather than 0.9 um.
+
+The step is too short for Magic's rules. P+ poly.1a asks for 0.35 um of xhrpoly in each direction, and Magic's xhrpoly stops 80 nm short of the marker at each contact, so a res_high_po shorter than 0.51 um fails it. The kit's own Magic generator gives the same error for a 0.5 um bar and none from 0.51 um, so every step and both dummies are flagged, and DRC fails. The step length comes from ``scripts/divider.py`` and has to change there. In a scratch copy with the step at 0.51 um, ``signoff run signoff/ldo_core.toml --only lvs,drc`` passed with 21522 um2, and the layout script needed no change.
+
 Changing the netlist
 --------------------
 
-Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp, ldo_divider or ldo_slew must also be added to ``ROWS`` in the script, by its instance name (with ``xslew.`` in front for ldo_slew), and to ``FINGERS`` or ``PARTS`` if it is to be split. A list of names inside a row is one shared island, and ``interleave`` writes such a list from a pattern of A and B. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
+Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ldo_comp, ldo_divider or ldo_slew must also be added to ``ROWS`` in the script, by its instance name (with ``xslew.`` in front for ldo_slew), and to ``FINGERS`` or ``PARTS`` if it is to be split. A list of names inside a row is one shared island, and ``interleave`` writes such a list from a pattern of A and B. A tuple of two names is a pair of fingers with their own gates, and a list of resistors is a chain. ``tree`` writes the switch tree's pairs in order from the names xw{level}_{index}, and ``STEPS`` lists the string from S40 to S0. The script stops with the names of every netlist device that is not placed and of every placed name that is not in the netlist. It also stops in these cases:
 
 - a width does not split into its fingers on the 5 nm grid, or a finger would be under 0.42 um
 - a device of 7 um or more would get fingers under 7 um
@@ -121,6 +159,10 @@ Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ld
 - a body is not on the rail that the layout ties it to
 - a resistor is too narrow for its end contacts
 - units of a shared island differ in model, size or gate net, are split or dummies, or two neighbours have no source or drain net in common
+- the two units of a pair differ in model or size, or share no source or drain net, or both
+- the steps of a chain differ in model or width, do not follow one another in series, or are shorter than 0.35 um
+- an island of a row that stands on a chain is wider than the step under it, or the row has more islands than the chain has steps
+- a stub that drops into a channel would meet a stub that rises into it
 
 LU.3 is not checked by the script. DRC finds a PMOS finger that is too tall for its row's tap.
 
@@ -139,15 +181,17 @@ The GDS is never committed. ``signoff/ldo_core.toml`` (kind analog) includes the
 Results
 -------
 
-From ``signoff run -j 2 signoff/ldo_core.toml`` on the layout of this commit, which took about 23 s:
+From ``signoff run -j 2 signoff/ldo_core.toml`` on the layout of this commit, which ended SIGNOFF FAIL on DRC alone:
 
 =====================  ==========================================================  ========
 Check                  Result                                                      Status
 =====================  ==========================================================  ========
-DRC                    no errors in the kit's KLayout deck or in Magic's full      pass
-                       rules (antenna and density rules are not run)
-LVS                    152 devices and 9 ports match                               pass
-pex                    1275.4 fF of wiring, capacitance only                       pass
+DRC                    Magic: 42 of P+ poly.1a, the 40 string steps and their two  fail
+                       dummies (section Trim); no other error in the kit's
+                       KLayout deck or in Magic's full rules (antenna and density
+                       rules are not run)
+LVS                    294 devices and 15 ports match                              pass
+pex                    2014.2 fF of wiring, capacitance only                       pass
 core_regulation        met at every corner, see below                              pass
 planted fault          dummy_gate_on_signal caught by LVS                          pass
 =====================  ==========================================================  ========
@@ -155,9 +199,9 @@ planted fault          dummy_gate_on_signal caught by LVS                       
 =======  ===================================  ================  ==================================
 Corner   Output at 0.1, 1 and 10 mA           load_shift_mv     core_regulation (1.475 to 1.525 V)
 =======  ===================================  ================  ==================================
-tt       1.5052, 1.5032, 1.4996 V             -5.6              met
-ss_cold  1.5013, 1.4999, 1.4982 V             -3.2              met
-ff_hot   1.5112, 1.5076, 1.5027 V             -8.6              met
+tt       1.5003, 1.4997, 1.4986 V             -1.7              met
+ss_cold  1.4988, 1.4984, 1.4982 V             -0.6              met
+ff_hot   1.5035, 1.5014, 1.4996 V             -3.9              met
 =======  ===================================  ================  ==================================
 
 The planted fault ``tests/faults/dummy_gate_on_signal.patch`` leaves every MOS dummy with the gate net of the device it copies. LVS then finds extra lvt devices on FB and D1A.
@@ -166,6 +210,33 @@ The regulator on the extracted core
 -----------------------------------
 
 Every row of ``signoff/ldo.toml`` runs on the extracted core, and the README gives the figures of the sign-off run named there. While the units were first drawn as one island each in two long rows, the loop and psr benches gave the same margins and rejection within 0.6 degrees and 0.2 dB as the compact layout (``signoff sim signoff/ldo.toml BENCH -j 3`` at ss_cold and ff_hot). With every wiring capacitor removed from both extracted netlists, the margins of the two layouts were within 0.3 degrees of each other, so the rest comes from the wiring.
+
+With the trim drawn, the dc, loop and psr benches ran at tt on the extracted core and on the schematic of the same commit (``signoff sim signoff/ldo.toml BENCH --corner tt -j 2``, then with ``--schematic --out DIR``). The rows and records:
+
+=====================================  ======================  ======================
+Row (figure)                           Extracted core          Schematic
+=====================================  ======================  ======================
+vout, 120 values                       1.4858 to 1.5107 V      1.4871 to 1.5104 V
+vout_spread_light, 1.75 V              1.4836 to 1.5179 V      1.4841 to 1.5159 V
+vout_spread_light, 1.95 V              1.4844 to 1.5181 V      1.4848 to 1.5159 V
+vout_spread_full, 1.75 V               1.4827 to 1.5122 V      1.4809 to 1.5170 V
+vout_spread_full, 1.95 V               1.4828 to 1.5135 V      1.4810 to 1.5185 V
+pm, 0.1 mA                             53.04 deg               53.97 deg
+stability, 0.3 mA                      57.35 deg               56.35 deg
+stability, 1 mA                        54.80 deg               49.89 deg
+stability, 3 mA                        56.91 deg               53.62 deg
+pm, 10 mA                              59.92 deg               59.15 deg
+loop_1meg_db, 10 mA (record)           38.63 dB                38.25 dB
+dip_db, 10 mA (record)                 0.50 dB at 15.8 MHz     none
+psr_1m, 1.8 V                          47.46 dB                55.46 dB
+psr_1m, 1.95 V                         49.07 dB                66.30 dB
+psr_gain_2m                            -0.22 dB                -1.95 dB
+cff_gain_1meg_db, 1.8 V (record)       10.86 dB                21.46 dB
+=====================================  ======================  ======================
+
+Every row is met on both but psr_gain_2m, the stretch row that stands in ``signoff/pending``. The spread rows give mean minus and plus 3 sigma over 30 samples. Three extractions that differed only in the trim's placement and routing gave means of 1.5003, 1.5014 and 1.5007 V and sigmas of 5.1 to 5.7 mV at 0.1 mA and 1.75 V on the same bench, so differences of that size between the two columns are the scatter of thirty samples whose mismatch draws follow the extracted netlist. The extracted core has 3 to 5 degrees more margin at 1 and 3 mA than the schematic, whose wire loads are estimates, and this was not traced.
+
+The rejection at 1 MHz is set by how well Cff cancels at the gate (architecture plan, section Supply rejection). On the schematic it cancels deeply, and the extracted core's wiring moves the null, as it did before the trim was built, when psr_1m at tt, 1.8 V, read 39.79 dB on the extracted core (table below). Of the 8 dB between the two columns here, 0.7 dB is the code lines' coupling that remains (section Trim), and the rest was not split further.
 
 Every bench of ``signoff/ldo.toml`` but contrib ran once at tt with the path drawn, and once on commit 0d6b417, where ldo_slew was still a schematic block beside the drawn core (``signoff sim signoff/ldo.toml BENCHES --corner tt -j 2 --out DIR``, the older commit from an export of its tree). contrib perturbs schematic instances and runs only with ``--schematic``, so it was not run. The rows at tt:
 
