@@ -15,46 +15,46 @@ xr5 N4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=65
 * 24 of the 40 steps below it and keeps the 3/5 ratio exactly; the nine steps under
 * code 31's tap exist for that. One short, wide bar a step is the least poly for 68 ohm,
 * and the string's capacitance sits at FB's 18 kOhm.
-xs40 S40 S39 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs39 S39 S38 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs38 S38 S37 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs37 S37 S36 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs36 S36 S35 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs35 S35 S34 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs34 S34 S33 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs33 S33 S32 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs32 S32 S31 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs31 S31 S30 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs30 S30 S29 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs29 S29 S28 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs28 S28 S27 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs27 S27 S26 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs26 S26 S25 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs25 S25 S24 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs24 S24 S23 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs23 S23 S22 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs22 S22 S21 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs21 S21 S20 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs20 S20 S19 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs19 S19 S18 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs18 S18 S17 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs17 S17 S16 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs16 S16 S15 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs15 S15 S14 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs14 S14 S13 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs13 S13 S12 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs12 S12 S11 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs11 S11 S10 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs10 S10 S9 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs9 S9 S8 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs8 S8 S7 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs7 S7 S6 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs6 S6 S5 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs5 S5 S4 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs4 S4 S3 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs3 S3 S2 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs2 S2 S1 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
-xs1 S1 S0 VSS sky130_fd_pr__res_high_po w=8.5 l=0.5
+xs40 S40 S39 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs39 S39 S38 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs38 S38 S37 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs37 S37 S36 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs36 S36 S35 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs35 S35 S34 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs34 S34 S33 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs33 S33 S32 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs32 S32 S31 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs31 S31 S30 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs30 S30 S29 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs29 S29 S28 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs28 S28 S27 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs27 S27 S26 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs26 S26 S25 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs25 S25 S24 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs24 S24 S23 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs23 S23 S22 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs22 S22 S21 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs21 S21 S20 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs20 S20 S19 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs19 S19 S18 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs18 S18 S17 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs17 S17 S16 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs16 S16 S15 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs15 S15 S14 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs14 S14 S13 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs13 S13 S12 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs12 S12 S11 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs11 S11 S10 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs10 S10 S9 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs9 S9 S8 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs8 S8 S7 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs7 S7 S6 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs6 S6 S5 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs5 S5 S4 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs4 S4 S3 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs3 S3 S2 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs2 S2 S1 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
+xs1 S1 S0 VSS sky130_fd_pr__res_high_po w=8.5 l=0.51
 
 * SWITCH TREE
 * Bit 0 picks between neighbouring taps, bit 4 drives FB. No divider current flows in a

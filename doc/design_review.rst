@@ -260,7 +260,7 @@ The plan was reviewed before any design work, against the specification, by read
    * - Q4
      - ff_hot and ff_hot_rchigh, code 0, and tt and ss_cold, code 31. With 2 mV steps the range is -31.5 to +30.6 mV, and the systematic offset (+3.7 mV at ff_hot_rchigh, -1.9 mV at ss_cold) leaves code 0 near 1.4722 V and code 31 near 1.5267 V.
      - serious
-     - Steps of about 2.2 mV (one W 8.5, L 0.5 bar).
+     - Steps of about 2.2 mV (one W 8.5, L 0.51 bar).
      - trim_range_low and trim_range_high rows, trim_step row (1 to 3 mV).
    * - Q5
      - Supply rejection. The on switches' gates sit at VIN, so their channel capacitance couples VIN into FB. On the schematic it moved the rejection at 1 MHz, 10 mA by +17.9 dB at tt and -2.7 dB at ss_cold, 1.8 V (58.6 against 40.7 dB, and 43.4 against 46.1 dB), and with the inverters on a quiet supply in a copy tt read 42.7 dB. The model has no such path, and its error grew from 0.07 to 2.3 dB at tt.

@@ -244,7 +244,7 @@ Output trim
 FB's lag from the string and the tree
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first trim had only the string and a tree of minimum lvt switches between the tap and the pair. FB then lagged VOUT like a pole at 12.8 MHz at tt, 1 mA, against 75.9 MHz for the divider before the trim, both on the schematic. The string adds its poly capacitance at the tap's 18 kOhm (about 90 fF with one W 8.5, L 0.5 bar a step, and 320 fF with three W 5.73, L 2.3 bars), and the string alone gave 41 MHz. Each switch passes 0.9 V with at most 0.85 V of gate drive, so an lvt switch is about 20 kOhm um at ss_cold with its body on VSS, and five of them sit in series with the pair's gate. FB is now also fed from VOUT through Cfb in ldo_fbcap, and the steps are single short bars.
+The first trim had only the string and a tree of minimum lvt switches between the tap and the pair. FB then lagged VOUT like a pole at 12.8 MHz at tt, 1 mA, against 75.9 MHz for the divider before the trim, both on the schematic. The string adds its poly capacitance at the tap's 18 kOhm (about 90 fF with one W 8.5, L 0.51 bar a step, and 320 fF with three W 5.73, L 2.3 bars), and the string alone gave 41 MHz. Each switch passes 0.9 V with at most 0.85 V of gate drive, so an lvt switch is about 20 kOhm um at ss_cold with its body on VSS, and five of them sit in series with the pair's gate. FB is now also fed from VOUT through Cfb in ldo_fbcap, and the steps are single short bars.
 
 A flat Cfb
 ~~~~~~~~~~
@@ -255,6 +255,11 @@ Switch width
 ~~~~~~~~~~~~
 
 The switches set how much of FB comes through the tree and how much through Cfb. With 0.42 um switches and 30 kOhm the stability at code 0 read 44.8 degrees at ss_cold, 0.3 mA. With 1.5 um switches that load had 47.7 degrees, but the tap path, with the string's capacitance, took over at the fast corners and FB's pole fell to 47, 51 and 39 MHz at tt, ff_hot and ff_hot_rchigh, below the divider before the trim. The switches are 0.75 um with 40 kOhm: on the schematic FB's pole is 72.6 to 86.5, 57.2 to 65.6, 78.7 to 88.9 and 54.4 to 58.5 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, and the margin at code 0 is at least 46.1 degrees (ss_cold, 0.3 mA).
+
+A step too short for Magic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first steps were 0.5 um long, and Magic flagged every step and both string dummies under P+ poly.1a (xhrpoly under 0.35 um), so the core failed DRC. Magic's xhrpoly stops 80 nm short of the marker at each contact, and the kit's own Magic generator gives the same error for a 0.5 um bar and none from 0.51 um. The steps are now 0.51 um, and the layout script refuses a shorter step in a chain.
 
 Loop phase on the wrong branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -123,7 +123,7 @@ Trim
 
 The string, the switch tree and the code inverters of ldo_divider take two new rows at the top of the divider's rows and the right ends of the path's two rows. The rows of the amplifier, the compensator and the path keep their devices and their order, and the rows from the input pair up move up by the height of the two new rows.
 
-- The string is one chain of forty steps on shared heads, S40 at the left end and S0 at the right, between two dummy steps 1 um away whose ends are both on VSS. At w 8.5 um and l 0.5 um a step takes 2.66 um of the bar, so the chain is 108.4 um long, and its row sets the core's width.
+- The string is one chain of forty steps on shared heads, S40 at the left end and S0 at the right, between two dummy steps 1 um away whose ends are both on VSS. At w 8.5 um and l 0.51 um a step takes 2.67 um of the bar, and the chain's row sets the core's width.
 - The switch tree stands in the row above the string, drawn in order. Each pair of switches shares the node that they feed on its middle strip, with BITN gating the left finger and BIT the right one, and stands between the two subtrees that feed it. A tree node then spans only its own subtree. The 31 pairs stand at the pitch of the chain, each centred on one of the 31 steps from xs40 to xs10, so every leaf pair stands on the step between its two taps, and each leaf's outer strip lies within 0.9 um of its tap. FB is the middle strip of the root pair, xw4_0 with xw4_1, one row below the input pair.
 - The inverters stand at the right ends of the path's rows, one pair of fingers a bit in each row (xip with xbp on VIN, xin with xbn on VSS). TRIM0 to TRIM4 are labelled there, at the top of the core.
 
@@ -146,8 +146,6 @@ No tap, tree node or FB couples to VOUT or VIN by more than 0.2 fF. FB's figure 
 
 The code lines matter because half of them sit at VIN in any code, so a code line beside a tree node or FB carries the supply into the feedback. In a first placement the tree's sources and drains rose into the tree's channel, beside the code lines and under their gate contacts, the code lines coupled 29 fF into the taps, the tree nodes and FB, and psr_1m at tt, 1.8 V, read 42.13 dB (``signoff sim signoff/ldo.toml psr --corner tt -j 2``). Moving those capacitors to VSS in the extracted netlist gave 47.43 dB. This what-if ran in a scratch copy of the project, whose ldo_core cell took the edited netlist through its ``extracted`` key. The present routing gives 47.46 dB, and moving its remaining 1.9 fF to VSS in the same way gives 48.13 dB. An earlier placement also stood the tree at the chain's left end instead of on its steps, and its leaves lay up to 5.3 um from their taps rather than 0.9 um.
 
-The step is too short for Magic's rules. P+ poly.1a asks for 0.35 um of xhrpoly in each direction, and Magic's xhrpoly stops 80 nm short of the marker at each contact, so a res_high_po shorter than 0.51 um fails it. The kit's own Magic generator gives the same error for a 0.5 um bar and none from 0.51 um, so every step and both dummies are flagged, and DRC fails. The step length comes from ``scripts/divider.py`` and has to change there. In a scratch copy with the step at 0.51 um, ``signoff run signoff/ldo_core.toml --only lvs,drc`` passed with 21522 um2, and the layout script needed no change.
-
 Changing the netlist
 --------------------
 
@@ -160,7 +158,7 @@ Sizes follow the netlists with no edit. A device that is added to ldo_erramp, ld
 - a resistor is too narrow for its end contacts
 - units of a shared island differ in model, size or gate net, are split or dummies, or two neighbours have no source or drain net in common
 - the two units of a pair differ in model or size, or share no source or drain net, or both
-- the steps of a chain differ in model or width, do not follow one another in series, or are shorter than 0.35 um
+- the steps of a chain differ in model or width, do not follow one another in series, or are shorter than 0.51 um, which Magic's poly.1a needs
 - an island of a row that stands on a chain is wider than the step under it, or the row has more islands than the chain has steps
 - a stub that drops into a channel would meet a stub that rises into it
 

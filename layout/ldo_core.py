@@ -663,9 +663,9 @@ def draw_chain(shapes, units, x0, rpm_low, rpm_high, uses):
             raise PlanError(f"{device.name}: only whole resistors can share a head")
         if (device.model, device.w) != (first.model, first.w):
             raise PlanError(f"{device.name} differs from {first.name} in model or width")
-        # licon.2c keeps resistor contacts 0.51 um apart, and the contacts of a shared
-        # head sit 80 nm from the step on each side
-        if device.l < 350:
+        # Magic's xhrpoly stops 80 nm short of the marker at each contact, and P+ poly.1a
+        # asks for 0.35 um of it, so a step under 0.51 um fails DRC
+        if device.l < 510:
             raise PlanError(f"{device.name}: l {device.l / 1000} um is too short to share its heads")
     for before, after in zip(units, units[1:]):
         if before.device.nets[1] != after.device.nets[0]:

@@ -7,7 +7,7 @@ STEPS = 40        # string steps between xr2 and xr3
 CODES = 32
 CENTRE = 16       # the untrimmed code
 BITS = 5
-STEP = "sky130_fd_pr__res_high_po w=8.5 l=0.5"
+STEP = "sky130_fd_pr__res_high_po w=8.5 l=0.51"
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=65"
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08"
 INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
