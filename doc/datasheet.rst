@@ -3,7 +3,7 @@ cosrail-ldo datasheet
 
 cosrail-ldo is a capacitor-less low-dropout regulator, a hard macro on SKY130 that makes 1.5 V at up to 10 mA from a 1.8 V rail. It feeds the clock and analog domain of a microcontroller whose digital core shares the rail, so supply rejection at 1 MHz is its main figure. The load capacitor (20 pF of MIM) is inside the macro, and the 0.9 V reference comes from outside.
 
-The pass device is a 4 mm pfet_01v8. Its gate is held on VIN by the loop, by a capacitor from the gate to VIN (ldo_psrcap), and by Cff, which injects VIN into the source of the compensator's common-gate stage so that the gate moves slightly more than VIN and cancels most of the pass gds (gate-node cancellation). The error amplifier, the compensator and the divider (ldo_core) are drawn and extracted. The pass device, the capacitors and the bias generator are schematic with estimated wire loads.
+The pass device is a 4 mm pfet_01v8. Its gate is held on VIN by the loop, by a capacitor from the gate to VIN (ldo_psrcap), and by Cff, which injects VIN into the source of the compensator's common-gate stage so that the gate moves slightly more than VIN and cancels most of the pass gds (gate-node cancellation). The error amplifier, the compensator, the divider with its trim and the large-signal path (ldo_core) are drawn and extracted. The pass device, the capacitors and the bias generator are schematic with estimated wire loads.
 
 .. code-block:: text
 
@@ -14,7 +14,9 @@ The pass device is a 4 mm pfet_01v8. Its gate is held on VIN by the loop, by a c
             │      VREF ── INN                 │ X               │
             │NBIAS ────┘              ldo_ccap: Cc from VOUT,    │
             │                         Cff from VIN into X        │
-            │                       ldo_divider: VOUT to FB ─────┘
+            │           ldo_divider: VOUT to FB through the trim ┤
+            │           string and tree, TRIM4..0 ── inverters   │
+            │           ldo_fbcap: Cfb from VOUT to FB ──────────┘
             └─ start-up, gate pull-up and VOUT pull-down, released by EN
 
 Pins
@@ -27,8 +29,15 @@ VIN    supply     input supply, 1.75 to 1.95 V
 VOUT   output     regulated 1.5 V, pulled low in power-down
 VREF   input      0.9 V reference, high impedance (a 10 kOhm source is assumed)
 EN     input      enable, 1.8 V CMOS level on the VIN rail, high to regulate
+TRIM4  input      trim code, MSB, static 1.8 V CMOS level on the VIN rail
+TRIM3  input      trim code
+TRIM2  input      trim code
+TRIM1  input      trim code
+TRIM0  input      trim code, LSB
 VSS    ground
 =====  =========  ===============================================================
+
+Code 16 (TRIM4 high, the others low) is the untrimmed output, and every untrimmed figure below is taken at it. The code is held outside the macro, in the microcontroller's always-on register, whose reset value is 16.
 
 Operating conditions
 --------------------

@@ -48,7 +48,7 @@ The trim code is held outside the macro, in the microcontroller's always-on regi
 | ldo_senscap | VOUT SDN SUP | the two 0.4 pF sense capacitors of ldo_slew, cap_mim_m3_1 |
 | ldo_ccap | VOUT VIN X | Cc (3 pF) and Cff (1.1 pF), cap_mim_m3_1 |
 | ldo_divider | VIN TOP FB VSS TRIM0..TRIM4 | five equal res_high_po units, two over three, with a string of 40 equal steps between them, a tree of 62 lvt switches that takes FB from one of 32 taps, and the code's inverters; typed out by `scripts/divider.py` |
-| ldo_fbcap | VOUT FB VSS | Cfb (250 fF, cap_mim_m3_1) in series with 40 kOhm of res_high_po, FB's high-frequency path |
+| ldo_fbcap | VOUT FB VSS | Cfb (370 fF, cap_mim_m3_1) in series with 25 kOhm of res_high_po, FB's high-frequency path |
 | ldo_pass | VIN GATE VOUT | pfet_01v8, 200 fingers of 20 um by 0.25 um |
 | ldo_bias | VIN VSS EN NBIAS GATE VOUT | beta multiplier, start-up, EN buffers, gate pull-up, VOUT pull-down |
 | ldo_psrcap | GATE VIN | 2.5 pF cap_mim_m3_1 |
