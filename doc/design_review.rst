@@ -245,7 +245,7 @@ The plan was reviewed before any design work, against the specification, by read
    * - Q1
      - Every corner, trim in place. The plan's FB pole (about 88 MHz from 18 kOhm and 0.1 pF) left out the string's poly capacitance at the tap and five lvt switches in series at 0.9 V, about 20 kOhm um each at ss_cold. With the string and tree alone FB's pole was 12.8 MHz at tt, 1 mA.
      - blocker for the trim
-     - Cfb (250 fF) with 40 kOhm in series from VOUT to FB (ldo_fbcap), switches of 0.75 um, one short bar a step (design failures, section Output trim).
+     - Cfb (370 fF) with 25 kOhm in series from VOUT to FB (ldo_fbcap), switches of 0.75 um, one short bar a step (design failures, section Output trim). The margin that FB's lead costs leaves 45.1 degrees at ss_cold, 0.3 mA, code 0 in single runs on the extracted core.
      - trim bench at codes 0, 16 and 31: fb_pole rows. stability and stability_trim rows (codes 0 and 31).
    * - Q2
      - Every corner. The divider before the trim, read the same way (FB's lag at 5 MHz, 1 mA, on its extracted core, commit 5ef992e), gives a pole of 55.8, 48.5, 65.2 and 47.3 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, not 88 MHz.

@@ -254,7 +254,20 @@ With 200 fF alone from VOUT to FB, FB followed VOUT within 1 degree at 5 MHz, bu
 Switch width
 ~~~~~~~~~~~~
 
-The switches set how much of FB comes through the tree and how much through Cfb. With 0.42 um switches and 30 kOhm the stability at code 0 read 44.8 degrees at ss_cold, 0.3 mA. With 1.5 um switches that load had 47.7 degrees, but the tap path, with the string's capacitance, took over at the fast corners and FB's pole fell to 47, 51 and 39 MHz at tt, ff_hot and ff_hot_rchigh, below the divider before the trim. The switches are 0.75 um with 40 kOhm: on the schematic FB's pole is 72.6 to 86.5, 57.2 to 65.6, 78.7 to 88.9 and 54.4 to 58.5 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, and the margin at code 0 is at least 46.1 degrees (ss_cold, 0.3 mA).
+The switches set how much of FB comes through the tree and how much through Cfb. With 0.42 um switches and 30 kOhm the stability at code 0 read 44.8 degrees at ss_cold, 0.3 mA. With 1.5 um switches that load had 47.7 degrees, but the tap path, with the string's capacitance, took over at the fast corners and FB's pole fell to 47, 51 and 39 MHz at tt, ff_hot and ff_hot_rchigh, below the divider before the trim. The switches are 0.75 um. With 40 kOhm, on the schematic FB's pole was 72.6 to 86.5, 57.2 to 65.6, 78.7 to 88.9 and 54.4 to 58.5 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, and the margin at code 0 at least 46.1 degrees (ss_cold, 0.3 mA). The extracted core needs more Cfb (section FB's pole on the extracted core).
+
+FB's pole on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 250 fF and 40 kOhm, the first sign-off run of the drawn trim read FB's pole at 39.7, 39.6, 41.9 and 32.5 MHz at tt, ss_cold, ff_hot and ff_hot_rchigh, below the divider before the trim (55.8, 48.5, 65.2 and 47.3 MHz). The drawn taps carry 161 fF of wiring, mostly their heads, and the tree's nodes 91 fF, so the tap lags more than on the schematic. Single runs of trim, loop and ringdown on the extracted core then gave, for Cfb and its resistor:
+
+- 310 fF, 20 kOhm: 59.3 MHz at ff_hot, short of its 65.2 MHz.
+- 340 fF, 25 kOhm: 63.6 MHz at ff_hot, short.
+- 365 fF, 30 kOhm: ring_decay_up 0.301 at ss_cold, 10 mA, over its 0.3.
+- 420 fF, 25 kOhm: 44.7 degrees at ss_cold, 0.3 mA, code 0, under the stability_trim row.
+- 365 fF, 20 kOhm: 44.6 degrees at that load.
+
+More Cfb moves FB's pole up, most at ff_hot where the tap path leads, and costs margin at ss_cold, where the loop at 0.3 mA leans on FB's lag. More resistance lags FB at ss_cold and lengthens the 10 mA ring there. The ldo_fbcap kept, 370 fF with 25 kOhm, meets every row in those runs, with 45.1 degrees at ss_cold, 0.3 mA, code 0 and 80.8 MHz at ss_cold, 71.5 MHz at ff_hot.
 
 A step too short for Magic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
