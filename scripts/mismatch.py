@@ -27,13 +27,24 @@ def spread(figures, bench, name, samples_found):
 
 
 def condition(where):
-    setting = where.split(" ", 1)[-1]
-    name, _, value = setting.partition("=")
-    if name == "vdd":
-        return f"{float(value):g} V"
-    if name == "iload":
-        return f"{float(value) * 1e3:g} mA"
-    return setting
+    parts = []
+    for setting in where.split(" ")[1:]:
+        name, _, value = setting.partition("=")
+        if name == "vdd":
+            parts.append(f"{float(value):g} V")
+        elif name == "iload":
+            parts.append(f"{float(value) * 1e3:g} mA")
+        elif name != "code":
+            parts.append(setting)
+    return ", ".join(parts)
+
+
+def folder_setting(text):
+    """tt_code_16_iload_0.01 names the setting code=16 iload=0.01."""
+    words = text.split("_") if text else []
+    if len(words) % 2:
+        raise sr.RecordError(f"sample folder setting {text} is not in pairs")
+    return " ".join(f"{name}={value}" for name, value in zip(words[::2], words[1::2]))
 
 
 def count_samples(folder):
@@ -46,8 +57,8 @@ def count_samples(folder):
         seeds = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", (path / "run.sp").read_text(), re.MULTILINE)
         if seeds != [number]:
             raise sr.RecordError(f"{path.name} runs with seeds {seeds}, not {number}")
-        setting = head[len(CORNER) + 1:]
-        where = CORNER + (" " + setting.replace("_", "=", 1) if setting else "")
+        setting = folder_setting(head[len(CORNER) + 1:])
+        where = CORNER + (" " + setting if setting else "")
         counts[where] = counts.get(where, 0) + 1
     return counts
 
@@ -61,7 +72,7 @@ def main():
     loads = rows["stability"]["at"]["iload"]
 
     runs = [("psr", "psr_1meg_db", f"vdd={','.join(f'{value:g}' for value in supplies)}", rows["psr_1m"]),
-            ("loop", "pm_deg", f"iload={','.join(f'{value:g}' for value in loads)}", rows["stability"])]
+            ("loop", "pm_deg", [f"iload={','.join(f'{value:g}' for value in loads)}", "code=16"], rows["stability"])]
     tables = []
     commands = []
     kinds = set()
@@ -70,7 +81,9 @@ def main():
         figures, _ = sr.simulate(sr.CONFIG, [bench], out, CORNER, at=at, samples=SAMPLES, jobs=args.jobs,
                                  log=sr.ROOT / out / "sim.log")
         kinds |= sr.netlists(out)
-        commands.append(f"signoff sim {sr.CONFIG} {bench} --corner {CORNER} --at {at} --samples {SAMPLES}")
+        settings = [at] if isinstance(at, str) else at
+        commands.append(f"signoff sim {sr.CONFIG} {bench} --corner {CORNER} "
+                        + " ".join(f"--at {setting}" for setting in settings) + f" --samples {SAMPLES}")
         found = spread(figures, bench, name, count_samples(sr.ROOT / out / "spec" / bench))
         tables.append((bench, name, row, found))
         for where, nominal, low, high, sigma in found:

@@ -14,6 +14,7 @@ CODES = 32
 CENTRE = 16
 SIGNOFF_RUN = "build/signoff/ldo"
 CORNERS = ["tt", "ss_cold", "ff_hot", "ff_hot_rchigh"]
+UNTRIMMED_CORNERS = ["tt", "ss_cold", "ff_hot"]  # the corners of the specification's vout row
 NUMBER = r"[-+0-9.eE]+"
 
 
@@ -92,7 +93,8 @@ def read_values(run, row):
 
 def read_codes(run, corner):
     """The code found on each sample, from the trimsearch command logs of a sign-off run."""
-    logs = sorted((Path(run) / "spec" / "trimsearch").glob(f"{corner}_sample_*/command.log"))
+    logs = sorted((Path(run) / "spec" / "trimsearch").glob(f"{corner}_sample_*/command.log"),
+                  key=lambda log: int(log.parent.name.rpartition("_sample_")[2]))
     if not logs:
         raise sr.RecordError(f"{run} has no trimsearch logs at {corner}")
     codes = []
@@ -153,7 +155,7 @@ def main():
     text += (
         f"Both come from the sign-off run in {SIGNOFF_RUN} (``signoff run {sr.CONFIG}``), over its 30 "
         "mismatch samples at each corner. The untrimmed output is the vout row (code 16, 0.1 and 10 mA, "
-        "1.75 and 1.95 V). The trimmed output is the vout_trimmed row of the trimsearch bench, which finds "
+        "1.75 and 1.95 V), which the specification runs at tt, ss_cold and ff_hot only. The trimmed output is the vout_trimmed row of the trimsearch bench, which finds "
         "each sample's code at 27 C and 1.8 V from the mean of its outputs at 0.1 and 10 mA, then holds it "
         "and reads 0.1 and 10 mA at 1.75 and 1.95 V at the corner's temperature. Worst is the value "
         "farthest from 1.5 V.\n\n")
@@ -161,12 +163,15 @@ def main():
     for corner in CORNERS:
         for name, values in (("untrimmed", untrimmed.get(corner)), ("trimmed", trimmed[corner])):
             if not values:
+                if name == "untrimmed" and corner not in UNTRIMMED_CORNERS:
+                    rows.append([corner, name, "not run", "", "", ""])
+                    continue
                 raise sr.RecordError(f"{SIGNOFF_RUN} has no {name} output at {corner}")
             mean, sigma, (where, value) = spread(values)
             rows.append([corner, name, f"{mean:.4f}", f"{sigma * 1e3:.2f}", f"{value:.4f}",
                          where.split(" ", 1)[1] if " " in where else where])
     text += sr.rst_table(["Corner", "Output", "Mean (V)", "Sigma (mV)", "Worst (V)", "Worst at"], rows) + "\n"
-    text += "Codes found on the 30 samples:\n\n"
+    text += "Codes found on samples 1 to 30, in order:\n\n"
     text += sr.rst_table(["Corner", "Lowest", "Highest", "Codes"],
                          [[corner, min(codes[corner]), max(codes[corner]),
                            " ".join(str(code) for code in codes[corner])] for corner in CORNERS]) + "\n"

@@ -91,7 +91,9 @@ The project adds rows of its own, some in the table above. The output falls to 0
 
 The large-signal path keeps the supply out (line_step and supply_immunity are met at every corner and load) and costs no locked row, but it no longer meets the 100 ns rows. Its first form met fast_undershoot by firing in bursts, and a 100 mV sine on the supply at 100 MHz moved the output's mean by up to +320 mV. The path now obeys the plan's four rules, and what that leaves is in `doc/failures.rst` (section Large-signal path immune to the supply) and in `signoff/pending`.
 
-Three planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
+The trim has rows of its own. trim_step holds every step between neighbouring codes to 1 to 3 mV, so a missing or reversed step fails, trim_range_low and trim_range_high hold code 0 at or below 1.472 V and code 31 at or above 1.528 V, and trim_glitch holds the output's excursion on a code change to 10 mV. FB now reaches the input pair through five switches, so the fb_pole rows hold FB's lag behind VOUT at 5 MHz, read as a single pole, to that of the divider before the trim at each corner, and stability_trim repeats the stability row at codes 0 and 31. vout_trimmed takes each of 30 samples through the code search of the trimsearch bench and holds the trimmed output within 1.490 to 1.510 V at 0.1 and 10 mA, 1.75 and 1.95 V and the corner's temperature. `doc/records/trim.rst` has the output at each code, the model beside it, and the trimmed and untrimmed spread.
+
+Four planted faults are [[fault]] entries, and each is caught: the output pull-down left out of ldo_bias (pulldown_time), the divider tapped three units over two in `scripts/divider.py`, which moves the model's divider ratio from 2/3 to 3/2 and the output to 1.80 V (regulation_tt), bits 1 and 2 exchanged in the trim's switch tree, which takes the codes out of order (trim_step), and a layout dummy whose gate keeps its signal net (LVS, in `signoff/ldo_core.toml`).
 
 Everything that is missed or not built yet stands in `signoff/pending`, with its reason. The datasheet, `doc/datasheet.rst`, gives the characteristics from the same run, the typical curves and the open items.
 
