@@ -59,13 +59,13 @@ Every row of the specification is held at the sign-off corners tt (1.8 V, 27 C),
 
 .. include:: datasheet/characteristics.rst
 
-The following figures are records rather than rows. Each is on the extracted core.
+The following figures are records rather than rows. Each is on the extracted core. The noise, mismatch and model records were run on the design with the trim. The yield, crossing and immunity records were run before the trim was added (each record names its commit) and have not been run again.
 
-- Output noise at 10 mA, tt: 909 nV/rtHz at 1 kHz, 142 nV/rtHz at 100 kHz and 92.9 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
-- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 40.0 to 41.7 dB at 1.8 V, and phase margin at 0.1 mA 47.5 to 56.1 degrees with a sigma of 2.0 degrees (``make mismatch``, doc/records/mismatch.rst).
+- Output noise at 10 mA, tt: 909 nV/rtHz at 1 kHz, 146 nV/rtHz at 100 kHz and 93.5 uV rms from 10 Hz to 100 kHz, of which the 10 kOhm reference source gives 6.8 uV (``make noise``, doc/records/noise.rst).
+- Mismatch at tt over 30 samples: rejection at 1 MHz, 10 mA, 44.7 to 54.9 dB at 1.8 V, and phase margin at 0.1 mA 48.2 to 55.2 degrees with a sigma of 1.8 degrees (``make mismatch``, doc/records/mismatch.rst).
 - Untrimmed output over 300 mismatch samples at tt, ss_cold and ff_hot, 1.75 and 1.95 V: sigma 4.9 to 5.5 mV at 0.1 mA and 4.2 to 6.9 mV at 10 mA, mean plus and minus 3 sigma within 1.4788 to 1.5205 V, and none of 3600 values outside 1.475 to 1.525 V; mean plus and minus 4 sigma leaves that range only at ff_hot, 10 mA (``make yield``, doc/records/yield.rst).
 - Seven corner crossings (slow and cold with low passives, fast and hot at 1.75 V, tt at -40 C and 85 C, sf and fs): rejection at 1 MHz 35.5 dB or more and phase margin 49.7 degrees or more (``make crossings``, doc/records/crossings.rst).
-- The small-signal model agrees with the transistors within 0.6 dB at 1 MHz at 0.1, 1 and 10 mA, and within 5.7 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
+- The small-signal model agrees with the transistors within 0.84 dB at 1 MHz at 0.1, 1 and 10 mA, and within 5.4 dB from 10 kHz to 10 MHz (``make model-record``, doc/records/model.rst).
 - Supply immunity at tt, 1 mA, 1.85 V: a sine of 0.322 to 0.420 V at the supply pin moves the output's mean by 10 mV from 1 to 10 MHz, from 30 MHz up 0.5 V moves it by less than 10 mV, and 0.5 V moves it by less than 100 mV at every frequency from 1 MHz to 1 GHz (``make immunity``, doc/records/immunity.rst).
 
 Typical curves
@@ -107,18 +107,52 @@ Power-down discharge after EN falls, with no load.
 
 Start-up from a 100 us supply ramp with EN high.
 
+Trim
+----
+
+The output is trimmed by the divider's tap. A string of 40 equal steps sits between the divider's upper and lower units, and a tree of 62 lvt switches, driven by the TRIM pins through inverters on VIN, takes FB from one of 32 taps. No divider current flows in a switch. Each code moves the output by about 2.2 mV. FB is also fed from VOUT through Cfb (ldo_fbcap), because five switches in series would otherwise lag it behind VOUT.
+
+At tt, 1 mA, the output at selected codes is (``make trim-record``, which runs ``signoff sim signoff/ldo.toml trim --corner tt`` on the extracted core, doc/records/trim.rst, with every code and the model beside it):
+
+====  ==========
+Code  Output (V)
+====  ==========
+0     1.4656
+8     1.4824
+16    1.4997
+24    1.5173
+31    1.5331
+====  ==========
+
+The steps run from 2.083 to 2.273 mV there, and from 2.03 to 2.31 mV over every corner in the sign-off run. A code change moves the output by at most 5.8 mV beyond its old and new levels (ff_hot), for about 0.3 us, from the charge of the switches' gates.
+
+The code is found on each mismatch sample as a production test would, at 27 C and 1.8 V, as the code that brings the mean of the outputs at 0.1 and 10 mA nearest 1.5 V. The trimmed output is then read at 0.1 and 10 mA, 1.75 and 1.95 V and the corner's temperature (the trimsearch bench in the sign-off run, 30 samples at each corner):
+
+=============  ===================  ==========================  ==================
+Corner         Trimmed mean (V)     Trimmed sigma (mV)          Trimmed worst (V)
+=============  ===================  ==========================  ==================
+tt             1.5001               2.25                        1.5064
+ss_cold        1.4997               2.22                        1.4941
+ff_hot         1.5010               3.21                        1.5074
+ff_hot_rchigh  1.5014               3.31                        1.5134
+=============  ===================  ==========================  ==================
+
+The untrimmed output of the same samples has a sigma of 4.0 to 5.3 mV at tt, ss_cold and ff_hot. The trimmed output holds 1.490 to 1.510 V at tt, ss_cold and ff_hot, and misses it at ff_hot_rchigh, where one sample reads 1.5134 V at 0.1 mA, 1.95 V. Its light-load output rises 5.8 mV from 1.75 to 1.95 V at 85 C, against 1.2 mV for the mean sample (open items).
+
 Layout
 ------
 
 .. image:: ldo_core_layout.png
 
-The drawn core, with the large-signal path, is 114.6 um by 152.6 um (17481 um2) with 172 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF and ldo_psrcap 2.5 pF, about 13,300 um2 of MIM) and the pass device are not drawn.
+The drawn core, with the large-signal path and the trim, is 121.3 um by 176.8 um (21562 um2 by signoff's area figure) with 294 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF, ldo_psrcap 2.5 pF and Cfb 0.37 pF, about 13,500 um2 of MIM) and Cfb's series resistor and the pass device are not drawn.
 
 Open items
 ----------
 
-- The 100 ns load edges are not met: the output falls by up to 581 mV and rises by up to 385 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
+- The 100 ns load edges are not met: the output falls by up to 581 mV and rises by up to 381 mV (ff_hot_rchigh), against the project's 200 mV, and the rising edge turns 3 times at tt against 2. The large-signal path keeps the supply out of the output, and the forms that met the edges did it in bursts (design failures, section Large-signal path immune to the supply).
 - The untrimmed sigma is 4.9 to 5.5 mV at 0.1 mA and up to 6.6 mV at 10 mA in the contribution record, against the plan's 4 mV, and the systematic output reaches +3.7 mV at ff_hot_rchigh, 0.1 mA, against its 3 mV. The project's spread and load-shift rows are met.
-- The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -1.4 dB.
+- The stretch row for the gate capacitor (10 dB gained at 2 MHz) is missed, at -0.4 dB.
 - The pair's drain voltage is checked on the schematic only, because probes inside the drawn core void a run.
-- The output voltage is untrimmed, and the macro is specified to 10 mA.
+- The trimmed output misses 1.490 to 1.510 V at ff_hot_rchigh on one of 30 samples (1.5134 V). The plan's split of the trimmed error is missed in its load span under mismatch (sigma up to 4.2 mV against 3 mV), its light-load line step (up to 5.8 mV against 1 mV) and its rise with temperature (up to 3.2 mV against 3 mV).
+- The margin at ss_cold, 0.3 mA is 46.1 degrees at code 16 and 45.1 degrees at code 0. Cfb, which keeps FB's lag within the pre-trim divider's, takes about 2.5 degrees there.
+- The macro is specified to 10 mA.

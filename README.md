@@ -58,34 +58,41 @@ BAL and TRK are not in the architecture plan's port list. BAL carries the compen
 
 ## Results
 
-Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 7 signoff/ldo.toml` on commit 3dda5fc; the blocks and benches have not changed since. Every transistor figure runs ldo_core, with the large-signal path inside it, from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
+Each figure is the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, passives high), ff_hot (1.95 V, 85 C, passives low) and ff_hot_rchigh (1.95 V, 85 C, passives high), a crossing that the sign-off keeps because the undershoot comes closest to its limit there. They come from `build/signoff/ldo/spec/table.md` of the sign-off run `signoff run -j 8 signoff/ldo.toml` on commit 52e613d; the blocks, benches and configurations have not changed since. Every transistor figure runs ldo_core, with the large-signal path and the trim inside it, from its extracted layout and the other blocks from their schematics. signoff labels such a row "on the schematic" because blocks of its netlist have no layout, and its note lists those blocks. The model row compares the model with the extracted transistors of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V | 1.475 to 1.525 V | 1.4827 V (greatest 1.5089 V) | ff_hot, 1.75 V | met, extracted core |
-| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 35.5 dB | ff_hot, 1.8 V | met, extracted core |
-| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 49.4 deg | ff_hot, 0.1 mA | met, extracted core |
-| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 48.5 deg | ss_cold, 0.3 mA | met, extracted core |
-| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 239.4 mV | tt | met, extracted core |
-| Wake-up to within 2% of final, 1 mA | 10 us max | 2.26 us | ss_cold | met, extracted core |
-| Ground current at 0.1 mA | 200 uA max | 119.9 uA | tt | met, extracted core |
-| Supply current in power-down | 5 uA max | 0.137 uA | ff_hot | met, extracted core |
+| Output voltage, 30 mismatch samples, 0.1 and 10 mA, 1.75 and 1.95 V, code 16 | 1.475 to 1.525 V | 1.5145 V (least 1.4862 V) | ff_hot, 1.95 V | met, extracted core |
+| Supply rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 25 dB min | 38.3 dB | ss_cold, 1.8 V | met, extracted core |
+| Phase margin at 0.1 and 10 mA, ideal current-sink load | 45 deg min | 48.7 deg | ss_cold, 0.1 mA | met, extracted core |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA, ideal current-sink load | 45 deg min | 46.1 deg | ss_cold, 0.3 mA | met, extracted core |
+| Undershoot, 0.1 to 10 mA in 1 us | 300 mV max | 238.6 mV | tt | met, extracted core |
+| Wake-up to within 2% of final, 1 mA | 10 us max | 2.27 us | ss_cold | met, extracted core |
+| Ground current at 0.1 mA | 200 uA max | 119.2 uA | tt | met, extracted core |
+| Supply current in power-down | 5 uA max | 0.312 uA | ff_hot | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA, tt | 1.475 to 1.525 V | 1.4986 V | tt | met, extracted core |
 | Regulation in transient at 0.1, 1 and 10 mA | 1.475 to 1.525 V | 1.5036 V | ff_hot_rchigh | met, extracted core |
 | Output after a 100 us supply ramp, EN high | 1.475 to 1.525 V | 1.4984 V | ss_cold | met, extracted core |
-| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 0.27 dB | ss_cold, 1.8 V | met, model against extracted core |
-| Rejection at 1 MHz, stretch | 30 dB min | 35.5 dB | ff_hot, 1.8 V | met, extracted core |
-| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -1.37 dB | tt | missed, extracted core |
+| Model against transistors, rejection at 1 MHz, 10 mA, 1.8 and 1.95 V | 3 dB max | 1.10 dB | ff_hot, 1.95 V | met, model against extracted core |
+| Rejection at 1 MHz, stretch | 30 dB min | 38.3 dB | ss_cold, 1.8 V | met, extracted core |
+| Rejection gained at 2 MHz by the gate capacitor, stretch | 10 dB min | -0.39 dB | tt | missed, extracted core |
 | Output change from 0.1 to 10 mA, no mismatch (project) | -8 to 8 mV | -3.9 mV | ff_hot_rchigh | met, extracted core |
-| Undershoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 580.8 mV | ff_hot_rchigh | missed, extracted core |
-| Overshoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 384.8 mV | ff_hot_rchigh | missed, extracted core |
-| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.970 us | ff_hot_rchigh | met, extracted core |
+| Undershoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 580.9 mV | ff_hot_rchigh | missed, extracted core |
+| Overshoot after each edge, 0.1 to 10 mA and back in 100 ns (project) | 200 mV max | 380.9 mV | ff_hot_rchigh | missed, extracted core |
+| Settling within 1 mV after each 100 ns edge (project) | 1 us max | 0.979 us | ff_hot_rchigh | met, extracted core |
 | Turning points of over 5 mV within each 100 ns edge (project) | 2 max | 3 | tt | missed, extracted core |
-| Output excursion after each edge of a 100 mV, 1 ns supply step, 1.85 V, 0.1, 1 and 10 mA (project) | 60 mV max | 54.2 mV | ff_hot, 10 mA | met, extracted core |
-| Shift of the output's mean under a 100 mV supply sine at 10 and 100 MHz, 1.85 V, 0.1, 1 and 10 mA (project) | -10 to 10 mV | -0.95 mV | ss_cold, 10 MHz, 1 mA | met, extracted core |
-| Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.229 | ss_cold, 10 mA | met, extracted core |
-| Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4856 V (greatest 1.5117 V) | tt, 1.75 V | met, extracted core |
-| Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4838 V (greatest 1.5134 V) | tt, 1.75 V | met, extracted core |
+| Output excursion after each edge of a 100 mV, 1 ns supply step, 1.85 V, 0.1, 1 and 10 mA (project) | 60 mV max | 53.9 mV | ff_hot, 10 mA | met, extracted core |
+| Shift of the output's mean under a 100 mV supply sine at 10 and 100 MHz, 1.85 V, 0.1, 1 and 10 mA (project) | -10 to 10 mV | 4.74 mV | ss_cold, 100 MHz, 10 mA | met, extracted core |
+| Ring-down decay ratio at 0.1, 1 and 10 mA, step up and down (project) | 0.3 max | 0.254 | ss_cold, 10 mA | met, extracted core |
+| Output at 0.1 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.5144 V (least 1.4881 V) | tt, 1.95 V | met, extracted core |
+| Output at 10 mA, mean and 3 sigma over 30 samples (project) | 1.478 to 1.522 V | 1.4858 V (greatest 1.5142 V) | tt, 1.75 V | met, extracted core |
+| Trimmed output, code searched on each of 30 samples, 0.1 and 10 mA, 1.75 and 1.95 V (project) | 1.490 to 1.510 V | 1.5134 V (least 1.4940 V) | ff_hot_rchigh, sample 1 | missed, extracted core |
+| Step between neighbouring trim codes, 1 mA (project) | 1 to 3 mV | 2.026 to 2.309 mV | ss_cold | met, extracted core |
+| Output at code 0, 1 mA (project) | 1.472 V max | 1.4685 V | ff_hot_rchigh | met, extracted core |
+| Output at code 31, 1 mA (project) | 1.528 V min | 1.5323 V | ss_cold | met, extracted core |
+| Output excursion on a code change (project) | 10 mV max | 5.82 mV | ff_hot | met, extracted core |
+| FB's pole at 5 MHz, codes 0, 16 and 31, against the divider before the trim (project) | 55.8, 48.5, 65.2 and 47.3 MHz min | 85.2, 80.8, 71.5 and 53.6 MHz | tt, ss_cold, ff_hot, ff_hot_rchigh | met, extracted core |
+| Phase margin at 0.1 to 10 mA at codes 0 and 31 (project) | 45 deg min | 45.1 deg | ss_cold, code 0, 0.3 mA | met, extracted core |
 
 The project adds rows of its own, some in the table above. The output falls to 0.1 V within 0.44 us of EN falling and sits below 0.014 mV 40 us later, at every corner. The output change from 0.1 to 10 mA is -1.7 mV at tt, -0.6 mV at ss_cold, -3.9 mV at ff_hot and ff_hot_rchigh, since the light-load offset is removed at the second stage and the mirror (`doc/failures.rst`, section Load shift). Because the open loop has a right-half-plane pole at some loads, ring_decay_up and ring_decay_down hold the ring after a step of a fifth of the load and back to a decay ratio of 0.3 at 0.1, 1 and 10 mA, with steps that stay inside the load range (0.1 to 0.12, 0.9 to 1.1 and 8 to 10 mA). fast_bursts counts the turning points of the output within each 100 ns load edge, so that a path that chatters is caught even when its peaks stay within bounds. line_step and supply_immunity disturb the supply by 100 mV about 1.85 V, with a 1 ns step and with a sine at 10 and 100 MHz. The drawn core has its own sign-off, `signoff/ldo_core.toml`: DRC and LVS are clean and the regulator with the extracted core holds core_regulation at every corner (`doc/layout.rst`).
 
