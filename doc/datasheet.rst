@@ -144,7 +144,7 @@ Layout
 
 .. image:: ldo_core_layout.png
 
-The drawn core, with the large-signal path and the trim, is 121.9 um by 176.8 um (21562 um2 by signoff's area figure) with 294 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF, ldo_psrcap 2.5 pF and Cfb 0.37 pF, about 13,500 um2 of MIM) and Cfb's series resistor and the pass device are not drawn.
+The drawn core, with the large-signal path and the trim, is 121.7 um by 177.1 um (21562 um2 by signoff's area figure) with 294 devices, clean in Magic DRC and matched by netgen LVS (``signoff run signoff/ldo_core.toml``, doc/layout.rst). The capacitors (Cout 20 pF, Cc 3 pF, Cff 1.1 pF, ldo_psrcap 2.5 pF and Cfb 0.37 pF, about 13,500 um2 of MIM) and Cfb's series resistor and the pass device are not drawn.
 
 Open items
 ----------

@@ -1,7 +1,7 @@
 ldo_core layout
 ===============
 
-The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider with its trim and the large-signal path ldo_slew, 294 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP, and Cfb stays in ldo_fbcap and reaches it at FB. The core is about 121.9 um wide and 176.8 um tall (21562 um2 by signoff's area figure). Before the trim was drawn it was 114.6 by 152.6 um (17481 um2), and before the path was drawn 100.9 by 116.2 um (11721 um2).
+The drawn core holds the transistors and resistors of ldo_erramp, ldo_comp, ldo_divider with its trim and the large-signal path ldo_slew, 294 devices in all. Every capacitor and the pass device stay schematic, as the architecture plan (section Layout) asks, so the path's sense capacitors stay in ldo_senscap and reach the core at its ports SDN and SUP, and Cfb stays in ldo_fbcap and reaches it at FB. The core is about 121.7 um wide and 177.1 um tall (21562 um2 by signoff's area figure). Before the trim was drawn it was 114.6 by 152.6 um (17481 um2), and before the path was drawn 100.9 by 116.2 um (11721 um2).
 
 .. image:: ldo_core_layout.png
 
