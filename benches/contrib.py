@@ -1,10 +1,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from spice_io import BenchError, read_prints, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 ALL_BLOCKS = ROOT / "blocks" / "ldo_all.sp"
@@ -36,11 +37,8 @@ HEAD_OHM_UM = 346
 
 ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*timestep too small|"
                          r".*no convergence)", re.I)
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -424,40 +422,10 @@ def write_decks(folder, header, netlist_text, groups=GROUPS):
 
 
 def run_ngspice(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice exited with {status}, see {log}")
-    errors = [line for line in text.splitlines() if ERROR_WORDS.match(line)]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[0].strip()} ({log})")
-    return text
+    return run_batch(deck, ERROR_WORDS)
 
 
 # FIGURES
-
-def read_prints(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match and match[1].lower() in names:
-            key = match[1].lower()
-            if key in found:
-                raise BenchError(f"{key} is printed twice")
-            try:
-                found[key] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{key} = {match[2]} is not a number") from None
-            if not math.isfinite(found[key]):
-                raise BenchError(f"{key} = {match[2]} is not finite")
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise BenchError(f"the log holds no {', '.join(missing[:5])}")
-    return found
-
 
 def figures(values, groups, sides, steps):
     """Gains and output sigmas of every group from each copy's printed output voltages."""

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import ldo_model as lm  # noqa: E402
+from spice_io import BenchError, run_batch  # noqa: E402
 
 DECK = ROOT / "benches" / "model.sp"
 UPPER_BLOCKS = ["ldo_drive.sp", "ldo_output.sp", "ldo_reg.sp", "ldo.sp"]
@@ -28,8 +28,6 @@ OP_VALUES = ["pass_gm", "pass_gds", "pass_cgs", "pass_cgd", "pass_id", "vout_loa
 ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*timestep too small)", re.I)
 
 
-class BenchError(Exception):
-    pass
 
 
 # DECK
@@ -51,17 +49,7 @@ def write_deck(folder, header, netlist, iload):
 
 
 def run_ngspice(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice exited with {status}, see {log}")
-    errors = [line for line in text.splitlines() if ERROR_WORDS.match(line)]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[0].strip()} ({log})")
-    return text
+    return run_batch(deck, ERROR_WORDS)
 
 
 # SIMULATOR OUTPUT

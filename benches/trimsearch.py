@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import spice_io
+from spice_io import BenchError, read_prints as read_values
+
 ROOT = Path(__file__).resolve().parent.parent
 UPPER_BLOCKS = ["ldo_drive.sp", "ldo_output.sp", "ldo_reg.sp", "ldo.sp"]
 
@@ -35,11 +38,8 @@ DRAW_TOLERANCE = 5e-6
 ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*timestep too small|"
                          r".*no convergence|.*no such command|warning from checkvalid|"
                          r"note: transient op)", re.I)
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-class BenchError(Exception):
-    pass
 
 
 # SEARCH
@@ -263,28 +263,6 @@ def settled_values(text, windows):
     return {name: values[name] for name in windows}
 
 
-def read_values(text, names):
-    """Values printed as `name = number`, each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if not match or match[1].lower() not in names:
-            continue
-        key = match[1].lower()
-        if key in found:
-            raise BenchError(f"{key} is printed twice")
-        try:
-            found[key] = float(match[2])
-        except ValueError:
-            raise BenchError(f"{key} = {match[2]} is not a number") from None
-        if not math.isfinite(found[key]):
-            raise BenchError(f"{key} = {match[2]} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the output holds no {', '.join(missing)}")
-    return found
-
-
 class Session:
     """ngspice in pipe mode on one deck, fed a group of commands at a time."""
 
@@ -340,15 +318,7 @@ class Session:
 
 
 def run_batch(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice exited with {status}, see {log}")
-    check_log(text, log)
-    return text
+    return spice_io.run_batch(deck, ERROR_WORDS)
 
 
 # RUNS
