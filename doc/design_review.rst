@@ -263,7 +263,7 @@ The plan was reviewed before any design work, against the specification, by read
      - Steps of about 2.2 mV (one W 8.5, L 0.51 bar).
      - trim_range_low and trim_range_high rows, trim_step row (1 to 3 mV).
    * - Q5
-     - Supply rejection. The on switches' gates sit at VIN, so their channel capacitance couples VIN into FB. On the schematic it moved the rejection at 1 MHz, 10 mA by +17.9 dB at tt and -2.7 dB at ss_cold, 1.8 V (58.6 against 40.7 dB, and 43.4 against 46.1 dB), and with the inverters on a quiet supply in a copy tt read 42.7 dB. The model has no such path, and its error grew from 0.07 to 2.3 dB at tt.
+     - Supply rejection. The on switches' gates sit at VIN, so their channel capacitance couples VIN into FB. On the schematic it moved the rejection at 1 MHz, 10 mA by +17.9 dB at tt and -2.7 dB at ss_cold, 1.8 V (58.6 against 40.7 dB, and 43.4 against 46.1 dB), and with the inverters on a quiet supply in a copy tt read 42.7 dB. The model has no such path, and its error grew from 0.07 to 2.3 dB at tt, and to 3.9 dB at tt, 1.8 V (59.6 against 55.7 dB) once Cfb was 370 fF, on the schematic. On the extracted core, which the row judges, the error is 1.10 dB at worst.
      - minor
      - None. The worst corner gained (ff_hot, 1.8 V: 39.7 against 35.2 dB), and the model row still holds.
      - psr_1m and model_psr rows.
