@@ -39,8 +39,6 @@ ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*times
                          r".*no convergence)", re.I)
 
 
-
-
 @dataclass
 class Group:
     name: str

@@ -28,8 +28,6 @@ OP_VALUES = ["pass_gm", "pass_gds", "pass_cgs", "pass_cgd", "pass_id", "vout_loa
 ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*timestep too small)", re.I)
 
 
-
-
 # DECK
 
 def write_deck(folder, header, netlist, iload):

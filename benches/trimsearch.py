@@ -40,8 +40,6 @@ ERROR_WORDS = re.compile(r"^\s*(error|.*\berror:|fatal|.*singular matrix|.*times
                          r"note: transient op)", re.I)
 
 
-
-
 # SEARCH
 
 def bits(code):
