@@ -274,6 +274,11 @@ A step too short for Magic
 
 The first steps were 0.5 um long, and Magic flagged every step and both string dummies under P+ poly.1a (xhrpoly under 0.35 um), so the core failed DRC. Magic's xhrpoly stops 80 nm short of the marker at each contact, and the kit's own Magic generator gives the same error for a 0.5 um bar and none from 0.51 um. The steps are now 0.51 um, and the layout script refuses a shorter step in a chain.
 
+Trimmed output at ff_hot_rchigh
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vout_trimmed row is missed on one sample of 30 at ff_hot_rchigh. The first trim (0.42 um switches, Cfb alone) read 1.5106 V there on the schematic, the present one 1.5110 V on the schematic (both sample 23) and 1.5134 V on the extracted core (sample 1, whose draw differs). In sample 1 the code is found 0.45 mV above 1.5 V, the load span at 27 C is 7.9 mV, so the light-load output sits 4 mV above the centre, it rises 3.2 mV at 85 C, and then 5.8 mV from 1.75 to 1.95 V at 0.1 mA, where FB's offset moves 3.5 mV. Held 20 us longer, the output moves by 2 uV, so the figure is settled. Without mismatch the light-load line step at ff_hot_rchigh is 0.9 mV and the rise from 27 to 85 C 2.2 mV. At 85 C, 0.1 mA the BAL-side cascodes leave B3 138 mV below GATE (54 mV at 27 C). Widening the cascodes' follower xmfs from 1/1 to 4/1 brought B3 to 83 mV below GATE and lowered the light-load output by 0.4 to 0.6 mV, but left its rise with temperature at 2.3 mV, so it was not kept. The line step under mismatch was not split further.
+
 Loop phase on the wrong branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
