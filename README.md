@@ -106,7 +106,7 @@ Everything that is missed or not built yet stands in `signoff/pending`, with its
 
 ## Model
 
-`model/ldo_model.py` gives the output voltage from the divider ratio, the amplifier's input offset and the DC loop conductance, and the supply rejection
+`model/ldo_model.py` gives the output voltage from the divider ratio, the amplifier's input offset and the DC loop conductance, the divider ratio, trimmed output and step at each trim code from the unit and the step of the kit's res_high_po equation, and the supply rejection
 
     vout/vin = (gds - gm (Cff - Cpg)/CG) / (gds + j w Cout + gm A(jw) beta)
 
