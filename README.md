@@ -122,7 +122,7 @@ The limits are the specification's, in `signoff/ldo.limits.toml` and `signoff/ld
 
 On a fresh machine with the kit and `signoff`, `make` and `make test` do the whole set-up, once make itself is installed (`apt-get install -y make`). They take the kit from `/opt/pdk` when `PDK_ROOT` is not set. Every Python step (the layout script, the tests, the record scripts, the plots, the datasheet and the model bench) needs numpy, pytest, matplotlib and klayout.db. When `PYTHON` (by default `python3`) lacks one of them, the Makefile makes a venv in `build/venv` on the system python3 with its site packages, installs only the missing packages into it with pip, and puts `build/venv/bin` first on PATH for its recipes, so that the model bench's `python3` is the venv's. This also serves Debian's own python3, which refuses pip. The venv needs Debian's python3-venv, which `.ci/run` installs with make when it is missing. `make tools` checks the set-up alone.
 
-`make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME and nothing else running, `.ci/run` took 21 min 6 s at 8 cores on commit aaf2dad, with the trim in place, against the 30 minutes that CI aims at. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
+`make` builds the core's GDS and runs both sign-offs, `signoff/ldo.toml` for the regulator and `signoff/ldo_core.toml` for the drawn core. `make test`, which CI runs through `.ci/run`, checks the set-up, builds the GDS, runs the tests of the measurement code, validates both configurations, runs both sign-offs and prints `signoff/pending`. It fails when a test or either run fails. On a clean clone with an empty HOME and nothing else running, `.ci/run` took 21 min 6 s at 8 cores on commit aaf2dad, with the trim in place, and a clean clone run under `env -i` (system PATH, PDK_ROOT set) took 31 min 8 s on commit 1b32977, against the 30 minutes that CI aims at. Two runs at once at 8 jobs each ran the machine's 24 GB out of memory. While designing, one bench at one corner is `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 | Bench | Figures |
 |---|---|
