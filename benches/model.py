@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import ldo_model as lm  # noqa: E402
-from spice_io import BenchError, run_batch  # noqa: E402
+from spice_io import BenchError, read_prints, run_batch  # noqa: E402
 
 DECK = ROOT / "benches" / "model.sp"
 UPPER_BLOCKS = ["ldo_drive.sp", "ldo_output.sp", "ldo_reg.sp", "ldo.sp"]
@@ -51,22 +51,6 @@ def run_ngspice(deck):
 
 
 # SIMULATOR OUTPUT
-
-def read_prints(text, names):
-    """Values of `print` lines (name = number) of an operating point."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"{name} is printed {len(found)} times, once expected")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name} = {found[0]} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[0]} is not finite")
-    return values
-
 
 def read_wrdata(path, names):
     """Complex vectors written by wrdata: a frequency, real and imaginary part for each."""
