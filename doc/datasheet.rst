@@ -42,15 +42,15 @@ Code 16 (TRIM4 high, the others low) is the untrimmed output, and every untrimme
 Operating conditions
 --------------------
 
-======================  ========================================================
+======================  =====================================================================================
 Condition               Range
-======================  ========================================================
+======================  =====================================================================================
 Supply at VIN           1.75 to 1.95 V, through 0.5 ohm
 Temperature             -40 to 85 C
 Load current            0.1 to 10 mA (stability shown with an ideal current sink)
 Reference               0.9 V through 10 kOhm
-External capacitance    none needed
-======================  ========================================================
+External capacitance    none, and none may be added: the stability rows hold with the macro's own 20 pF alone
+======================  =====================================================================================
 
 Electrical characteristics
 --------------------------

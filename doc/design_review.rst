@@ -267,3 +267,8 @@ The plan was reviewed before any design work, against the specification, by read
      - minor
      - None. The worst corner gained (ff_hot, 1.8 V: 39.7 against 35.2 dB), and the model row still holds.
      - psr_1m and model_psr rows.
+   * - E1
+     - Capacitance added on VOUT. Stability is shown with the macro's 20 pF alone; tens of pF more fall below 45 degrees in a loop run not repeated here.
+     - minor
+     - Datasheet and README: none may be added.
+     - Documents only; no bench.

@@ -10,7 +10,7 @@ The circuit is hand-written ngspice SPICE on the kit's 1.8 V devices. The core (
 |---|---|---|
 | VIN | supply | 1.75 to 1.95 V, the microcontroller's 1.8 V rail |
 | VSS | supply | ground |
-| VOUT | output | 1.5 V at 0.1 to 10 mA, 20 pF on chip |
+| VOUT | output | 1.5 V at 0.1 to 10 mA, 20 pF on chip, no capacitance to be added |
 | VREF | input | 0.9 V reference from outside the macro |
 | EN | input | 1.8 V CMOS, high to regulate, low for power-down with VOUT pulled low |
 | TRIM4 to TRIM0 | input | 1.8 V CMOS, static, the trim code with TRIM4 as its MSB. Code 16 (TRIM4 high) is the untrimmed output, and each code moves VOUT by about 2.2 mV, from about -34 mV at code 0 to +33 mV at code 31 |
